@@ -1,0 +1,42 @@
+# signoff and ngspice are machine tools; python packages are pinned in requirements.txt
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: setup bitstream test pytest signoff sim clean
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+bitstream: setup
+	$(SIGNOFF) sim signoff/legrim.toml bitstream --corner $(CORNER)
+
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config -j $(JOBS) 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	  result=$${PIPESTATUS[0]}; \
+	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	  [ $$result -eq 0 ] || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+# one bench at one corner while designing: make sim BENCH=ota1_ac CORNER=slow_cold
+sim: setup
+	$(SIGNOFF) sim signoff/legrim.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+legrim bitstream mean, 32 settling and 256 measured cycles at a dc input
+.include circuits/legrim_modulator.spice
+.include circuits/legrim_int1.spice
+.include circuits/legrim_int2.spice
+
+.param period=390.625n
+.param cycles=288
+.param reset_cycles=8
+.param xcm=0.8
+.param xfs=0.8
+
+* supply ramps up with the clock already running
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vdd 0.5
+csupply vdd 0 1n
+
+* input through the source impedance of the microphone buffer
+vinp sourcep 0 {xcm + xin*xfs/2}
+vinn sourcen 0 {xcm - xin*xfs/2}
+rinp sourcep inp 50
+rinn sourcen inn 50
+
+* reference from the chip's bandgap buffer
+vrefp refp 0 1.2
+vrefn refn 0 0.4
+rrefp refp vrefp 10
+rrefn refn vrefn 10
+crefp vrefp 0 100p
+crefn vrefn 0 100p
+
+* bias current with the output resistance of its mirror
+ibias supply ibias 10u
+ribias supply ibias 5meg
+
+* clock with 1 ns edges from a 50 ohm driver
+vclk clksrc 0 pulse(0 {vdd} {period/4} 1n 1n {period/2-1n} {period})
+rclk clksrc clk 50
+
+* control pins, driven as legrim_ctrl drives them after power-up
+vrst rstsrc 0 pwl(0 0 10n {vdd} {reset_cycles*period} {vdd} {reset_cycles*period+2n} 0)
+rrst rstsrc rst 100
+vcal cal 0 0
+ven ensrc 0 pwl(0 0 10n {vdd})
+ren ensrc en 100
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 0
+
+* atest pins see the tester's probe capacitance
+catestp atestp 0 10p
+catestn atestn 0 10p
+
+* host input latch
+cdout dout 0 20f
+
+xdut inp inn vrefp vrefn clk ibias rst cal en trim0 trim1 trim2 trim3 trim4 trim5 dout atestp atestn vdd 0 legrim_modulator
+
+.control
+save v(dout) v(clk)
+tran 2n {cycles*period+period/2} uic
+wrdata bitstream.txt v(clk) v(dout)
+.endc
+.end
