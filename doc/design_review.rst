@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, by working concrete cases through it. A second reading of the plan added two cases (13 and 14). No requirement was eased for any of them. The last column names the test or run that covers the fix, or says that it is pending and on which part it waits. Pending items are also listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Trim capacitors on the virtual ground with only their bottom plates switched return in phase 1 the charge they give in phase 2, so code 31 moves the 32-cycle drift by nothing and every search ends out of range.
+     - blocking
+     - The trim DAC's top node is Cs1's top-plate node (vcmx in phase 1, summing node in phase 2), one array a side, and the sign bit swaps vrefp and vrefn.
+     - Cal drift against code at 0, ±1, ±4, ±16 and ±31 at tt (``trim_cal_sweep``).
+   * - 2
+     - Releasing the differential reset leaves a step on Ci1 of the offset's sign. A single read after 32 cycles nulls the step plus the drift, so a +3 mV part ends 6 mV off.
+     - blocking
+     - The drift is the difference of two reads, after the first cycle and after cycle 33.
+     - The trim bench on the offset OTA copy in ``tests/cases``. The agreement of the trim residual with a bitstream run at the found code is pending (it needs the model's long record).
+   * - 3
+     - A test source in series with the DC-feedback inductor is open above a few hertz, so no signal enters the loop and the phase margin reads nothing.
+     - blocking
+     - The loop is broken at the OTA gates, with an inductor for DC from the summing node, a large capacitor for the signal and a copy of the input capacitance on the summing node.
+     - The phase-margin script on a two-pole test amplifier of 60° (``tests/test_loopgain.py``), and the Ahuja fault, which must fail ota1_phase_margin.
+   * - 4
+     - A standard second-stage PMOS (threshold near -1.2 V at slow_cold) puts the first-stage output at 0.3 to 0.4 V, below what the NMOS stack needs.
+     - blocking
+     - LVT second stage and replica at about 0.2 V overdrive, and vcmx re-budgeted.
+     - ota1_ac prints the stage-1 common mode and Vds - Vdsat of every stack device at every corner.
+   * - 5
+     - A continuous-time .noise of the phase-2 network refers OTA noise to the input with 3.7 instead of about 1, so the estimate reads 31 µV against 20 µV.
+     - serious
+     - OTA1's equivalent input noise is referred with (Cs1 + Cp,top)/Cs1 in band, and the folded white noise and kT/C are added.
+     - The noise bench, and its known-answer case with a kit resistor in series with the OTA input.
+   * - 6
+     - A sign-only search truncates, so the residual reaches a whole step, and 5 fF MIM units move the step by 25% over corners.
+     - serious
+     - The final magnitude is compared with its neighbour and the smaller drift is kept, units are 20 fF or more, and out of range is decided at magnitude 31.
+     - The trim search's unit tests (``tests/test_trim.py``). The code sweep of the extracted DAC at slow_cold and fast_hot is pending (it needs the drawn core).
+   * - 7
+     - Input devices sized for flicker noise put about 2 pF on each summing node, so β falls to 0.56 and the slew current must also charge the Ahuja capacitor.
+     - serious
+     - Cp budgeted at 2 pF, a loop unity-gain target of 25 MHz at slow_hot, stage 1 at 2 × 50 µA, and Cc counted in the slew budget.
+     - ota1_ac prints β and the loop's unity-gain frequency at every corner, and ``int1_step`` runs the 0.48 V step transient at tt.
+   * - 8
+     - In phase 1 and frozen, Cs1 is off the summing node and β is 1.3 times its phase-2 value, so a design with 60° in phase 2 has about 55° in phase 1.
+     - serious
+     - ota1_ac and ota2_ac measure the phase-1, phase-2 and frozen networks and the row holds the worst.
+     - Both benches at every corner in the sign-off run.
+   * - 9
+     - With Cs1's bottom plates floating in cal, the summing-node common mode recovers under 1% a cycle, so after power-up the tail sits in triode and the window measures a starved pair.
+     - serious
+     - In cal the bottom plates go to vcmr in both phases, and 8 reset cycles run with the phases going.
+     - The power-up-into-cal run at slow_cold, which prints the summing-node common mode against vcmx and the tail's Vds - Vdsat.
+   * - 10
+     - Pad and probe capacitance on OTA1's outputs through the atest switches cuts the margin to 44°, and a frozen summing node leaks the decision away in 0.1 to 0.5 ms.
+     - serious
+     - 20 kΩ of kit poly resistor in series with each atest switch, closed only in cal, and each read within 10 µs of the freeze.
+     - The frozen network of ota1_ac includes the switch, the resistor and 10 pF per pin. The read window from a 100 µs hold at fast_hot is pending (it goes into the datasheet).
+   * - 11
+     - The ±50 mV input common-mode tolerance moves the summing node by the same amount and takes it from the tail or the input device.
+     - minor
+     - 100 mV margins on both devices.
+     - Pending: a bitstream run at slow_cold with input common modes of 0.75 and 0.85 V, printing the stack's Vds - Vdsat.
+   * - 12
+     - 24 extracted bitstream runs and the trim row's samples take 170 to 270 CPU-minutes, against a budget of 110.
+     - serious
+     - The trim bench simulates the first integrator alone, and the budget is redone from the measured time of a modulator cycle.
+     - The README's CPU table, from the sign-off run's logs.
+   * - 13
+     - No port marks the calibration freeze or sets its length, so a tester that waits 1 ms leaks about 10 mV from the summing nodes into the second read.
+     - serious
+     - legrim_ctrl gets host ports with start and a frozen flag, and each freeze lasts a fixed 25 cycles and then resumes by itself.
+     - Pending: legrim_ctrl and ctrl_bench, which must check both.
+   * - 14
+     - The phase-margin benches build the integrator's load from schematic capacitors, so the extracted array wiring and atest routing of legrim_int1 (about 0.2 pF an output, 14% of the frozen load) are missing, and 55.5° on the bench is about 52° in silicon.
+     - serious
+     - Once legrim_int1 is drawn, the three ota1_ac networks are built from the extracted legrim_int1 with the loop broken at the legrim_ota1 cell boundary.
+     - Pending: the drawn core.
