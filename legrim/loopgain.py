@@ -1,0 +1,129 @@
+"""Loop gain figures from the AC data that the OTA decks write with wrdata.
+
+Each file holds, for every frequency, the summing-node, gate and output
+differential voltages of one network as wrdata prints complex vectors
+(frequency, real, imaginary for each vector in turn).  The loop is broken at
+the OTA gates, so the loop gain is T = -v(sum)/v(gate) and the open-loop gain
+of the OTA is v(out)/v(gate).
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+BETA_FREQUENCY = 1e5
+
+
+class LoopDataError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """Return frequency and the three complex vectors of one wrdata file."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            try:
+                values = [float(field) for field in line.split()]
+            except ValueError:
+                raise LoopDataError(f"{path}:{number}: not a number row")
+            if len(values) != 9:
+                raise LoopDataError(f"{path}:{number}: expected 9 columns, got {len(values)}")
+            rows.append(values)
+    if len(rows) < 3:
+        raise LoopDataError(f"{path}: fewer than 3 frequency points")
+    data = np.array(rows)
+    frequency = data[:, 0]
+    if not (np.allclose(frequency, data[:, 3]) and np.allclose(frequency, data[:, 6])):
+        raise LoopDataError(f"{path}: frequency columns disagree")
+    if np.any(np.diff(frequency) <= 0):
+        raise LoopDataError(f"{path}: frequency is not increasing")
+    vsum = data[:, 1] + 1j * data[:, 2]
+    vgate = data[:, 4] + 1j * data[:, 5]
+    vout = data[:, 7] + 1j * data[:, 8]
+    if np.any(vgate == 0):
+        raise LoopDataError(f"{path}: gate voltage is zero")
+    return frequency, vsum, vgate, vout
+
+
+def unity_crossing(frequency, gain):
+    """First frequency where |gain| falls through 1, interpolated in log-log."""
+    magnitude = np.abs(gain)
+    if not np.all(np.isfinite(magnitude)):
+        raise LoopDataError("loop gain is not finite")
+    if magnitude[0] <= 1:
+        raise LoopDataError("loop gain is below 1 at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise LoopDataError("loop gain never falls to 1")
+    k = below[0]
+    x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
+    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    share = y0 / (y0 - y1)
+    return 10 ** (x0 + share * (x1 - x0)), k, share
+
+
+def figures(frequency, vsum, vgate, vout):
+    """Phase margin (deg), unity-gain frequency (Hz), DC gain (dB) and beta."""
+    loop = -vsum / vgate
+    crossing, k, share = unity_crossing(frequency, loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 45:
+        raise LoopDataError(f"loop phase is {phase[0]:.0f} deg at the lowest frequency, not a negative feedback loop")
+    phase_at_crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    # a loop that has turned towards lead, as with a right-half-plane pole, reads as the lag it equals
+    phase_at_crossing -= 360 * math.ceil(phase_at_crossing / 360)
+    margin = 180 + phase_at_crossing
+    gain_db = 20 * math.log10(abs(vout[0] / vgate[0]))
+    index = int(np.argmin(np.abs(frequency - BETA_FREQUENCY)))
+    beta = abs(vsum[index] / vout[index])
+    return {"phase_margin_deg": margin, "ugf_hz": crossing, "dc_gain_db": gain_db, "beta": beta}
+
+
+def report(files, networks, directory):
+    results = {}
+    for name, filename in zip(networks, files):
+        path = filename if os.path.isabs(filename) else os.path.join(directory, filename)
+        results[name] = figures(*read_wrdata(path))
+    lines = []
+    for name, values in results.items():
+        lines.append(f"phase_margin_{name}_deg = {values['phase_margin_deg']:.3f}")
+        lines.append(f"dc_gain_{name}_db = {values['dc_gain_db']:.3f}")
+        lines.append(f"ugf_{name}_mhz = {values['ugf_hz'] / 1e6:.4f}")
+        lines.append(f"beta_{name} = {values['beta']:.4f}")
+    lines.append(f"phase_margin_deg = {min(v['phase_margin_deg'] for v in results.values()):.3f}")
+    lines.append(f"dc_gain_db = {min(v['dc_gain_db'] for v in results.values()):.3f}")
+    return results, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("files", nargs="+", help="wrdata files, one a network")
+    parser.add_argument("--names", nargs="+", help="network names, default from the file names")
+    parser.add_argument("--loop", help="network whose unity-gain frequency is printed as loop_ugf_mhz")
+    arguments = parser.parse_args(argv)
+    names = arguments.names or [os.path.splitext(os.path.basename(f))[0].split("_")[-1] for f in arguments.files]
+    if len(names) != len(arguments.files) or len(set(names)) != len(names):
+        parser.error("one distinct name a file is needed")
+    directory = os.environ.get("SIGNOFF_DIR", os.getcwd())
+    try:
+        results, lines = report(arguments.files, names, directory)
+    except (OSError, LoopDataError) as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        return 1
+    if arguments.loop:
+        if arguments.loop not in results:
+            print(f"loopgain: no network {arguments.loop}", file=sys.stderr)
+            return 1
+        lines.append(f"loop_ugf_mhz = {results[arguments.loop]['ugf_hz'] / 1e6:.4f}")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
