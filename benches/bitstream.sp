@@ -4,7 +4,6 @@ legrim bitstream mean, 32 settling and 256 measured cycles at a dc input
 .include circuits/legrim_int2.spice
 
 .param period=390.625n
-.param cycles=288
 .param reset_cycles=8
 .param xcm=0.8
 .param xfs=0.8
@@ -60,7 +59,9 @@ xdut inp inn vrefp vrefn clk ibias rst cal en trim0 trim1 trim2 trim3 trim4 trim
 
 .control
 save v(dout) v(clk)
-tran 2n {cycles*period+period/2} uic
+* 288 host samples, one at each falling clock edge
+let tstop = 288*390.625e-9 + 390.625e-9/2
+tran 2n $&tstop uic
 wrdata bitstream.txt v(clk) v(dout)
 .endc
 .end

@@ -311,6 +311,20 @@ xswresetoutxfrozenp outpxfrozen vdd outmxfrozen vdd sky130_fd_pr__pfet_01v8_lvt 
 
 * next-stage load
 
+* the plates that float while frozen get 1 tohm to the level they held, or the op does not converge
+rfloat1xfrozen xfrozen.top1p vrep 1e12
+rfloat2xfrozen xfrozen.top1m vrep 1e12
+rfloat3xfrozen xfrozen.bottom1p vbp 1e12
+rfloat4xfrozen xfrozen.bottom1m vbp 1e12
+rfloat5xfrozen xfrozen.top2p vcmr 1e12
+rfloat6xfrozen xfrozen.top2m vcmr 1e12
+rfloat7xfrozen xfrozen.bottom2p vbl 1e12
+rfloat8xfrozen xfrozen.bottom2m vbl 1e12
+rfloat9xfrozen toppxfrozen vcmx 1e12
+rfloat10xfrozen topmxfrozen vcmx 1e12
+rfloat11xfrozen bottompxfrozen vcmr 1e12
+rfloat12xfrozen bottommxfrozen vcmr 1e12
+
 * atest path
 xswatestpxfrozenn outpxfrozen vdd atestpxfrozen 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 xswatestpxfrozenp outpxfrozen 0 atestpxfrozen vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
@@ -320,9 +334,6 @@ xswatestmxfrozenn outmxfrozen vdd atestmxfrozen 0 sky130_fd_pr__nfet_01v8_lvt w=
 xswatestmxfrozenp outmxfrozen 0 atestmxfrozen vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 xratestmxfrozen atestmxfrozen pinmxfrozen 0 sky130_fd_pr__res_high_po_0p69 l=42
 cpinmxfrozen pinmxfrozen 0 10p
-
-* the three high-gain networks need more dc iterations than the default
-.options itl1=1000 gminsteps=50 srcsteps=50
 
 .control
 op

@@ -233,8 +233,19 @@ xswresetoutxfrozenp outpxfrozen vdd outmxfrozen vdd sky130_fd_pr__pfet_01v8_lvt 
 
 * next-stage load
 
-* the three high-gain networks need more dc iterations than the default
-.options itl1=1000 gminsteps=50 srcsteps=50
+* the plates that float while frozen get 1 tohm to the level they held, or the op does not converge
+rfloat1xfrozen xfrozen.top1p vrep 1e12
+rfloat2xfrozen xfrozen.top1m vrep 1e12
+rfloat3xfrozen xfrozen.bottom1p vbp 1e12
+rfloat4xfrozen xfrozen.bottom1m vbp 1e12
+rfloat5xfrozen xfrozen.top2p vcmr 1e12
+rfloat6xfrozen xfrozen.top2m vcmr 1e12
+rfloat7xfrozen xfrozen.bottom2p vbl 1e12
+rfloat8xfrozen xfrozen.bottom2m vbl 1e12
+rfloat9xfrozen toppxfrozen vcmx 1e12
+rfloat10xfrozen topmxfrozen vcmx 1e12
+rfloat11xfrozen bottompxfrozen vcmr 1e12
+rfloat12xfrozen bottommxfrozen vcmr 1e12
 
 .control
 op

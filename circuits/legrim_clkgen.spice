@@ -47,13 +47,14 @@ xstrobe_on strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xstrobe_op strobe strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * phase 1 delay
-* rc of about 3.6 ns sets the p1d delay of 2 to 4 ns
-xdelay1_r early1 ramp1 vss sky130_fd_pr__res_high_po_0p35 l=13
+* rc of about 3 ns sets the p1d delay
+xdelay1_r early1 ramp1 vss sky130_fd_pr__res_high_po_0p35 l=13.5
 * 10 x 10 um mim, bottom plate on vss so its parasitic is shorted
 xdelay1_c ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* a stronger receiver to sharpen the ramp, its delay is the least repeatable part
+* the weak lvt pmos sets the receiver threshold so that the rise and fall delays move together
+* over the corners, a standard pmos gave 1.9 ns at fast_hot and 4.2 ns at slow_cold
 xp1d_in start1d_n ramp1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1d_ip start1d_n ramp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp1d_ip start1d_n ramp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * delayed phase 1 drivers
 * sized as the phase 1 drivers
@@ -92,10 +93,10 @@ xdummy_n dummy_n early2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xdummy_p dummy_n early2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * phase 2 delay
-xdelay2_r early2 ramp2 vss sky130_fd_pr__res_high_po_0p35 l=13
+xdelay2_r early2 ramp2 vss sky130_fd_pr__res_high_po_0p35 l=13.5
 xdelay2_c ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xp2d_in start2d_n ramp2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2d_ip start2d_n ramp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp2d_ip start2d_n ramp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * delayed phase 2 drivers
 xp2d_sn late2 start2d_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

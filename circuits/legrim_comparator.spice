@@ -1,14 +1,15 @@
 .subckt legrim_comparator inp inm strobe dout doutb vdd vss
 
 * triode input pair
-* lvt so an input at 0.4 V still conducts at slow_cold, wide for a short decision near 0.5 V
-xinput_p foot_p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinput_m foot_m inm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt and wide because at slow_cold a 0.5 V common mode leaves them below threshold, and
+* four microns took longer than the phase to decide 1 mV there
+xinput_p foot_p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinput_m foot_m inm vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * strobe switches
-* these break the reset current path, half the input width so they add little resistance
-xswitch_p mid_p strobe foot_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswitch_m mid_m strobe foot_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* these break the reset current path, sized to add little to the input resistance at 1.1 V
+xswitch_p mid_p strobe foot_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch_m mid_m strobe foot_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled inverters
 * small, the regeneration time constant is set by the latch node load

@@ -64,6 +64,12 @@ xrst_out_n outp rst outm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1
 xrst_out_p outp rstb outm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrst_sum_n sump rst sumn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrst_sum_p sump rstb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Reset also puts both summing nodes on vcmx, so Ci leaves reset with its common-mode
+* charge set. Left floating, the common mode overshoots after power-up and starves the tail.
+xrst_sump_cm_n sump rst vcmx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrst_sump_cm_p sump rstb vcmx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrst_sumn_cm_n sumn rst vcmx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrst_sumn_cm_p sumn rstb vcmx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * calibration
 * holds cs1 bottom plates on vcmr, static in cal, so moderate

@@ -52,6 +52,12 @@ xrst_out_n outp rst outm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0
 xrst_out_p outp rstb outm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrst_sum_n sump rst sumn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrst_sum_p sump rstb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Reset also puts both summing nodes on vcmx, so Ci leaves reset with its common-mode
+* charge set. Left floating, the common mode overshoots after power-up and starves the tail.
+xrst_sump_cm_n sump rst vcmx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrst_sump_cm_p sump rstb vcmx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrst_sumn_cm_n sumn rst vcmx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrst_sumn_cm_p sumn rstb vcmx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sampling and integrating capacitors
 * 0.25 pF units, cs2 = 0.5 pF and ci2 = 1 pF a side

@@ -20,8 +20,8 @@ xsinkp outp cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28
 xsinkm outm cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ 2 um fingers as its bias replica
 
 * ahuja compensation
-xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ sets the unity-gain frequency with the input pair gm
-xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ sets the unity-gain frequency with the input pair gm
+xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58  $ sets the unity-gain frequency with the input pair gm
+xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58  $ sets the unity-gain frequency with the input pair gm
 
 * stage 1 cmfb
 xsense1p s1p cmfb1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ small against the second-stage gate
@@ -68,8 +68,8 @@ xrb2mn bottom2m p2 vbl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 a
 xrb2mp bottom2m p2b vbl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, mim bottom plates at 10% of the mim value to vss
-cwoutp outp vss 230f
-cwoutm outm vss 230f
+cwoutp outp vss 330f
+cwoutm outm vss 330f
 cwcmfb1 cmfb1 vss 20f
 cwcmfb2 cmfb2 vss 30f
 cws1p s1p vss 10f

@@ -20,8 +20,8 @@ xsinkp outp cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 
 xsinkm outm cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ 2 um fingers as its bias replica
 
 * ahuja compensation
-xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ sets the unity-gain frequency with the input pair gm
-xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ sets the unity-gain frequency with the input pair gm
+xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24  $ sets the unity-gain frequency with the input pair gm
+xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24  $ sets the unity-gain frequency with the input pair gm
 
 * stage 1 cmfb
 xsense1p s1p cmfb1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4  $ small against the second-stage gate
@@ -68,8 +68,8 @@ xrb2mn bottom2m p2 vbl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 a
 xrb2mp bottom2m p2b vbl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, mim bottom plates at 10% of the mim value to vss
-cwoutp outp vss 115f
-cwoutm outm vss 115f
+cwoutp outp vss 165f
+cwoutm outm vss 165f
 cwcmfb1 cmfb1 vss 15f
 cwcmfb2 cmfb2 vss 20f
 cws1p s1p vss 10f

@@ -10,12 +10,12 @@ from legrim import trim
 
 PERIOD = 390.625e-9
 CLOCK_DELAY = PERIOD / 4
-RESET_RELEASE = 10
-FIRST_FREEZE = 11
-RESUME = 14
+RESET_RELEASE = 24
+FIRST_FREEZE = RESET_RELEASE + 1
+RESUME = FIRST_FREEZE + 3
 SECOND_FREEZE = RESUME + trim.CAL_CYCLES
 FREEZE_DELAY = 40e-9
-READ_WAIT = 1.2e-6
+READ_WAIT = 1.0e-6
 MAX_STEP = 4e-9
 
 TRIM_POINT = (1.8, 27.0)
@@ -80,7 +80,7 @@ xint2 o1p o1m o2p o2m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d 
 + dout doutb rst vdd 0 legrim_int2
 
 .control
-save v(atestp) v(atestn) v(vcmx) v(xint1.sump) v(xint1.sumn) v({tail})
+save v(atestp) v(atestn) v(vcmx) v(xint1.sump) v(xint1.sumn) v({tail}.tail) @m.{tail}.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 tran {max_step} {stop} uic
 meas tran first_p find v(atestp) at={read1}
 meas tran first_m find v(atestn) at={read1}
@@ -89,19 +89,21 @@ meas tran second_m find v(atestn) at={read2}
 meas tran window_sump find v(xint1.sump) at={reset_release}
 meas tran window_sumn find v(xint1.sumn) at={reset_release}
 meas tran window_vcmx find v(vcmx) at={reset_release}
-meas tran window_tail find v({tail}) at={reset_release}
+meas tran window_tail find v({tail}.tail) at={reset_release}
+meas tran window_vdsat find @m.{tail}.xtail.msky130_fd_pr__nfet_01v8[vdsat] at={reset_release}
 let first = first_p - first_m
 let second = second_p - second_m
 let cm_error = (window_sump + window_sumn) / 2 - window_vcmx
 echo "first_read = $&first"
 echo "second_read = $&second"
 echo "window_cm_error = $&cm_error"
-echo "window_tail = $&window_tail"
+let tail_margin = window_tail - window_vdsat
+echo "window_tail_margin = $&tail_margin"
 .endc
 .end
 """
 
-READ_NAMES = ("first_read", "second_read", "window_cm_error", "window_tail")
+READ_NAMES = ("first_read", "second_read", "window_cm_error", "window_tail_margin")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -252,6 +254,7 @@ def trim_sample(bench):
     report("trim_beyond_full_scale", int(result.beyond_full_scale))
     report("repeat_difference_mv", 1e3 * abs(repeat))
     report("window_cm_error_mv", 1e3 * max(abs(reads["window_cm_error"]) for reads in windows))
+    report("tail_margin_v", min(reads["window_tail_margin"] for reads in windows))
     report("drift_reads", bench.count)
     return result
 
@@ -281,10 +284,10 @@ def main(argv=None):
         workdir = environment("SIGNOFF_DIR")
         header = plain_header(environment("SIGNOFF_HEADER"))
         netlist = environment("SIGNOFF_NETLIST")
-        tail = "xint1.xota.tail"
+        tail = "xint1.xota"
         if args.case:
             netlist = netlist_for_case(netlist, args.case, workdir)
-            tail = "xint1.xota.xcore.tail"
+            tail = "xint1.xota.xcore"
         bench = Bench(workdir, header, netlist, tail)
         if args.sweep:
             sweep(bench, float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")))

@@ -1,0 +1,79 @@
+legrim first integrator, 0.48 V output step and its settling in phase 2
+.include circuits/legrim_int1.spice
+.include circuits/legrim_int2.spice
+
+.param period=390.625n
+.param xin=0.5
+
+* supply ramp with the clock running
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vdd 0.5
+csupply vdd 0 1n
+
+* x = 0.5 against dout = 0 gives a1 x 1.2 V = 0.48 V in one cycle
+vinp sourcep 0 {0.8 + xin*0.4}
+vinn sourcen 0 {0.8 - xin*0.4}
+rinp sourcep inp 50
+rinn sourcen inn 50
+
+* references and bias
+vrefp refp 0 1.2
+vrefn refn 0 0.4
+rrefp refp vrefp 10
+rrefn refn vrefn 10
+crefp vrefp 0 100p
+crefn vrefn 0 100p
+ibias supply ibias 10u
+ribias supply ibias 5meg
+
+* clock with 1 ns edges from a 50 ohm driver
+vclk clksrc 0 pulse(0 {vdd} {period/4} 1n 1n {period/2-1n} {period})
+rclk clksrc clk 50
+
+* reset held from power-up, released early in the phase 1 of cycle 24
+vrst rstsrc 0 pwl(0 {vdd} {period/4 + 24*period + 10n} {vdd} {period/4 + 24*period + 12n} 0)
+rrst rstsrc rst 100
+ven ensrc 0 pwl(0 0 10n {vdd})
+ren ensrc en 100
+vcal cal 0 0
+vdout dout 0 0
+vdoutb doutb 0 {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 0
+catestp atestp 0 10p
+catestn atestn 0 10p
+
+xbias ibias vrefp vrefn vbn vcn vcp vbp vbl vrep vcmx vcmr vdd 0 legrim_bias
+xclkgen clk en p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 legrim_clkgen
+xint1 inp inn o1p o1m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db
++ dout doutb rst cal trim0 trim1 trim2 trim3 trim4 trim5 atestp atestn vdd 0 legrim_int1
+xint2 o1p o1m o2p o2m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db
++ dout doutb rst vdd 0 legrim_int2
+
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
+.control
+save v(o1p) v(o1m) v(p2)
+tran 1n 10u uic
+let od = v(o1p) - v(o1m)
+meas tran p2start when v(p2)=0.8 rise=1 td=9.48u
+meas tran p2end when v(p2)=0.8 fall=1 td=9.48u
+meas tran before find od at=9.6u
+let t180 = p2start + 180e-9
+let tlast = p2end - 1e-9
+meas tran at180 find od at=$&t180
+meas tran atend find od at=$&tlast
+meas tran held find od at=9.97u
+let step = atend - before
+let settle = abs(at180 - atend) / abs(step)
+let held_error = abs(held - atend) / abs(step)
+let phase = p2end - p2start
+echo "step_v = $&step"
+echo "settle_error_180ns = $&settle"
+echo "held_error = $&held_error"
+echo "phase2_ns = $&phase"
+.endc
+.end
