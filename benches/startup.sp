@@ -62,21 +62,22 @@ bstage2 stage2 0 v = (v(xdut.xint2.xota.s1p) + v(xdut.xint2.xota.s1m))/2
 breplica replica 0 v = v(xdut.vrep)
 
 .control
-save v(out1) v(out2) v(stage1) v(stage2) v(replica) v(clk)
+save v(out1) v(out2) v(stage1) v(stage2) v(replica)
 let cycles = 40
 let period = 390.625e-9
 let ramp_end = 1e-6
 let tstop = ramp_end + cycles*period
 tran 1n $&tstop 0 2n uic
 
-* each cycle is read at the end of its phase 2
-let error1 = vector(cycles)
-let error2 = vector(cycles)
-let level1 = vector(cycles)
-let level2 = vector(cycles)
+* each cycle is read at the end of both phases, as the output common mode steps between them
+let samples = 2*cycles
+let error1 = vector(samples)
+let error2 = vector(samples)
+let level1 = vector(samples)
+let level2 = vector(samples)
 let k = 0
-while k lt cycles
-  let t = ramp_end + (k + 1)*period - 5e-9
+while k lt samples
+  let t = ramp_end + (k + 1)*period/2 - 5e-9
   meas tran sample_out1 find v(out1) at=$&t
   meas tran sample_out2 find v(out2) at=$&t
   meas tran sample_stage1 find v(stage1) at=$&t
@@ -88,21 +89,24 @@ while k lt cycles
   let k = k + 1
 end
 
-* last cycle from which every later cycle is within 30 mV
-* the stage-1 common modes are held to their value in the last cycle
-let last = cycles - 1
-let final1 = level1[last]
-let final2 = level2[last]
+* first cycle from which every later sample is within 30 mV
+* stage-1 common modes are held to the last cycle's value at the same phase
+let last_p1 = samples - 2
+let last_p2 = samples - 1
 let settled = cycles + 1
-let k = last
+let k = last_p2
 let holding = 1
 while k ge 0
   if holding eq 1
-    let worst = max(max(error1[k], error2[k]), max(abs(level1[k] - final1), abs(level2[k] - final2)))
+    let reference = k - 2*floor(k/2) + last_p1
+    let drift1 = abs(level1[k] - level1[reference])
+    let drift2 = abs(level2[k] - level2[reference])
+    let worst = max(max(error1[k], error2[k]), max(drift1, drift2))
     if worst le 0.03
-      let settled = k + 1
+      let settled = floor(k/2) + 1
     else
       let holding = 0
+      let settled = floor(k/2) + 2
     end
   end
   let k = k - 1
@@ -112,14 +116,18 @@ if settled gt cycles
 end
 
 meas tran final_replica find v(replica) at=$&tstop
-let out1_error_mv = error1[last]*1e3
-let out2_error_mv = error2[last]*1e3
-let stage1_to_replica_mv = (final1 - final_replica)*1e3
-let stage2_to_replica_mv = (final2 - final_replica)*1e3
+let out1_error_p1_mv = error1[last_p1]*1e3
+let out1_error_p2_mv = error1[last_p2]*1e3
+let out2_error_p1_mv = error2[last_p1]*1e3
+let out2_error_p2_mv = error2[last_p2]*1e3
+let stage1_to_replica_mv = (level1[last_p2] - final_replica)*1e3
+let stage2_to_replica_mv = (level2[last_p2] - final_replica)*1e3
 
 echo "settle_cycles = $&settled"
-echo "out1_error_mv = $&out1_error_mv"
-echo "out2_error_mv = $&out2_error_mv"
+echo "out1_error_p1_mv = $&out1_error_p1_mv"
+echo "out1_error_p2_mv = $&out1_error_p2_mv"
+echo "out2_error_p1_mv = $&out2_error_p1_mv"
+echo "out2_error_p2_mv = $&out2_error_p2_mv"
 echo "stage1_to_replica_mv = $&stage1_to_replica_mv"
 echo "stage2_to_replica_mv = $&stage2_to_replica_mv"
 .endc

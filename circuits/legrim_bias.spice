@@ -9,20 +9,20 @@ xsinkcp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 xsinkrep vrep vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit, 5 ua
 
 * pmos load and cascode replicas
-xloadbp loadbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one finger of the stage 1 load, 5 ua
+xloadbp loadbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one finger of the stage 1 load, 5 ua
 xcascbp vbp vcp loadbp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one finger of the stage 1 cascode
-xdropcp vdd sourcecp vss sky130_fd_pr__res_high_po_0p69 l=106  $ 50 kohm sets the load vds near 0.25 v
+xdropcp vdd sourcecp vss sky130_fd_pr__res_high_po_0p69 l=117  $ 55 kohm sets the load vds near 0.27 v
 xdiodecp vcp vcp sourcecp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one finger of the stage 1 cascode
 
 * second-stage replica
 xreplica vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the ota1 driver, 5 ua
 
 * pmos sources
-xloadbl loadbl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one load finger, 5 ua
+xloadbl loadbl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one load finger, 5 ua
 xcascbl vbl vcp loadbl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one cascode finger
-xloadcn loadcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one load finger, 5 ua
+xloadcn loadcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one load finger, 5 ua
 xcasccn vcn vcp loadcn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one cascode finger
-xloadcmx loadcmx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one load finger, 5 ua
+xloadcmx loadcmx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one load finger, 5 ua
 xcasccmx vcmx vcp loadcmx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one cascode finger
 
 * nmos replicas

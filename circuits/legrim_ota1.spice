@@ -10,8 +10,8 @@ xncascp s1p vcn cascp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as
 xncascm s1m vcn cascm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8  $ lvt keeps vcn low, 2 um fingers as its bias replica
 xpcascp s1p vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8  $ low vdsat for the fast_hot headroom
 xpcascm s1m vcp loadm vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8  $ low vdsat for the fast_hot headroom
-xloadp loadp cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8  $ long for gain and flicker, weak inversion
-xloadm loadm cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8  $ long for gain and flicker, weak inversion
+xloadp loadp cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8  $ long for gain and flicker, weak inversion
+xloadm loadm cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8  $ long for gain and flicker, weak inversion
 
 * second stages
 xdrivep outp s1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ about 0.2 v overdrive at 80 ua, 1 um fingers as its replica
@@ -20,58 +20,58 @@ xsinkp outp cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28
 xsinkm outm cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ 2 um fingers as its bias replica
 
 * ahuja compensation
-xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58  $ sets the unity-gain frequency with the input pair gm
-xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58  $ sets the unity-gain frequency with the input pair gm
+xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2  $ sets the unity-gain frequency with the input pair gm
+xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2  $ sets the unity-gain frequency with the input pair gm
 
 * stage 1 cmfb
 xsense1p s1p cmfb1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ small against the second-stage gate
 xsense1m s1m cmfb1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xrefresh1p top1p bottom1p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4  $ half the sense capacitor
-xrefresh1m top1m bottom1m sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xst1pn top1p p1 s1p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xst1pp top1p p1b s1p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb1pn bottom1p p1 cmfb1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb1pp bottom1p p1b cmfb1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt1pn top1p p2 vrep vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt1pp top1p p2b vrep vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb1pn bottom1p p2 vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb1pp bottom1p p2b vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xst1mn top1m p1 s1m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xst1mp top1m p1b s1m vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb1mn bottom1m p1 cmfb1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb1mp bottom1m p1b cmfb1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt1mn top1m p2 vrep vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt1mp top1m p2b vrep vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb1mn bottom1m p2 vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb1mp bottom1m p2b vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefresh1p top1p bottom1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ half the sense capacitor
+xrefresh1m top1m bottom1m sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xst1pn top1p p1 s1p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xst1pp top1p p1b s1p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb1pn bottom1p p1 cmfb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb1pp bottom1p p1b cmfb1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt1pn top1p p2 vrep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt1pp top1p p2b vrep vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrb1pn bottom1p p2 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrb1pp bottom1p p2b vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xst1mn top1m p1 s1m vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xst1mp top1m p1b s1m vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb1mn bottom1m p1 cmfb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb1mp bottom1m p1b cmfb1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt1mn top1m p2 vrep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt1mp top1m p2b vrep vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrb1mn bottom1m p2 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrb1mp bottom1m p2b vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * stage 2 cmfb
-xsense2p outp cmfb2 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-xsense2m outm cmfb2 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-xrefresh2p top2p bottom2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xrefresh2m top2m bottom2m sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xst2pn top2p p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xst2pp top2p p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb2pn bottom2p p1 cmfb2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb2pp bottom2p p1b cmfb2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt2pn top2p p2 vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt2pp top2p p2b vcmr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb2pn bottom2p p2 vbl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb2pp bottom2p p2b vbl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xst2mn top2m p1 outm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xst2mp top2m p1b outm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb2mn bottom2m p1 cmfb2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb2mp bottom2m p1b cmfb2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt2mn top2m p2 vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt2mp top2m p2b vcmr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb2mn bottom2m p2 vbl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb2mp bottom2m p2b vbl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense2p outp cmfb2 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xsense2m outm cmfb2 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xrefresh2p top2p bottom2p sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xrefresh2m top2m bottom2m sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xst2pn top2p p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xst2pp top2p p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb2pn bottom2p p1 cmfb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb2pp bottom2p p1b cmfb2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt2pn top2p p2 vcmr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt2pp top2p p2b vcmr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrb2pn bottom2p p2 vbl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrb2pp bottom2p p2b vbl vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xst2mn top2m p1 outm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xst2mp top2m p1b outm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb2mn bottom2m p1 cmfb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb2mp bottom2m p1b cmfb2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt2mn top2m p2 vcmr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt2mp top2m p2b vcmr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrb2mn bottom2m p2 vbl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrb2mp bottom2m p2b vbl vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads, mim bottom plates at 10% of the mim value to vss
-cwoutp outp vss 330f
-cwoutm outm vss 330f
+cwoutp outp vss 285f
+cwoutm outm vss 285f
 cwcmfb1 cmfb1 vss 20f
-cwcmfb2 cmfb2 vss 30f
+cwcmfb2 cmfb2 vss 40f
 cws1p s1p vss 10f
 cws1m s1m vss 10f
 cwcascp cascp vss 10f

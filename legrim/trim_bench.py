@@ -22,7 +22,7 @@ TRIM_POINT = (1.8, 27.0)
 RESIDUAL_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
 SWEEP_CODES = [0, 1, -1, 4, -4, 16, -16, 31, -31]
 REPEAT_TOLERANCE = 1e-6
-WORKERS = 2
+WORKERS = 1
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -80,7 +80,7 @@ xint2 o1p o1m o2p o2m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d 
 + dout doutb rst vdd 0 legrim_int2
 
 .control
-save v(atestp) v(atestn) v(vcmx) v(xint1.sump) v(xint1.sumn) v({tail}.tail) @m.{tail}.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+save v(atestp) v(atestn) v(vcmx) v(xint1.sump) v(xint1.sumn) v({ota}.tail) @m.{ota}.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 tran {max_step} {stop} uic
 meas tran first_p find v(atestp) at={read1}
 meas tran first_m find v(atestn) at={read1}
@@ -89,8 +89,8 @@ meas tran second_m find v(atestn) at={read2}
 meas tran window_sump find v(xint1.sump) at={reset_release}
 meas tran window_sumn find v(xint1.sumn) at={reset_release}
 meas tran window_vcmx find v(vcmx) at={reset_release}
-meas tran window_tail find v({tail}.tail) at={reset_release}
-meas tran window_vdsat find @m.{tail}.xtail.msky130_fd_pr__nfet_01v8[vdsat] at={reset_release}
+meas tran window_tail find v({ota}.tail) at={reset_release}
+meas tran window_vdsat find @m.{ota}.xtail.msky130_fd_pr__nfet_01v8[vdsat] at={reset_release}
 let first = first_p - first_m
 let second = second_p - second_m
 let cm_error = (window_sump + window_sumn) / 2 - window_vcmx
@@ -134,11 +134,11 @@ def rise(cycle):
 
 
 class Bench:
-    def __init__(self, workdir, header, netlist, tail):
+    def __init__(self, workdir, header, netlist, ota):
         self.workdir = Path(workdir)
         self.header = header
         self.netlist = netlist
-        self.tail = tail
+        self.ota = ota
         self.count = 0
 
     def deck(self, code, vdd, temp):
@@ -171,7 +171,7 @@ class Bench:
             read2=f"{freeze2 + READ_WAIT:.6g}",
             stop=f"{freeze2 + READ_WAIT + 20e-9:.6g}",
             max_step=f"{MAX_STEP:.6g}",
-            tail=self.tail,
+            ota=self.ota,
         )
 
     def run(self, code, vdd, temp):
@@ -284,11 +284,11 @@ def main(argv=None):
         workdir = environment("SIGNOFF_DIR")
         header = plain_header(environment("SIGNOFF_HEADER"))
         netlist = environment("SIGNOFF_NETLIST")
-        tail = "xint1.xota"
+        ota = "xint1.xota"
         if args.case:
             netlist = netlist_for_case(netlist, args.case, workdir)
-            tail = "xint1.xota.xcore"
-        bench = Bench(workdir, header, netlist, tail)
+            ota = "xint1.xota.xcore"
+        bench = Bench(workdir, header, netlist, ota)
         if args.sweep:
             sweep(bench, float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")))
         else:

@@ -139,3 +139,76 @@ def test_bad_code_rejected():
         trim.trim_bits(32)
     with pytest.raises(trim.TrimError):
         trim.trim_bits(1.0)
+
+
+LOG = """\
+first_p             =  1.262883e+00
+first_read = -1.4E-05
+second_read = -0.0057644
+window_cm_error = 1.2e-05
+window_tail_margin = 0.117
+"""
+
+
+def test_bench_reads_parsed():
+    from legrim import trim_bench
+    reads = trim_bench.parse_reads(LOG)
+    assert reads["first_read"] == pytest.approx(-1.4e-5)
+    assert trim.drift_from_reads(reads["first_read"], reads["second_read"]) == pytest.approx(-0.0057504)
+
+
+@pytest.mark.parametrize("broken", [
+    LOG.replace("second_read = -0.0057644\n", ""),
+    LOG.replace("-0.0057644", "nan"),
+    LOG.replace("-0.0057644", "-0.0057644 V"),
+    LOG + "first_read = 0.1\n",
+    "",
+])
+def test_bench_reads_broken_fail(broken):
+    from legrim import trim_bench
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.parse_reads(broken)
+
+
+def test_bench_header_override(tmp_path):
+    from legrim import trim_bench
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=3\n.temp -40\n.param vdd=1.62\n.param vddx=2\n")
+    text = trim_bench.plain_header(header)
+    assert ".temp" not in text and "vdd=1.62" not in text
+    assert ".option seed=3" in text and ".param vddx=2" in text
+
+
+def test_bench_deck_sequence(tmp_path):
+    from legrim import trim_bench
+    bench = trim_bench.Bench(tmp_path, "* header", "netlist.spice", "xint1.xota")
+    deck = bench.deck(-7, 1.62, -40)
+    assert ".temp -40\n.param vdd=1.62" in deck
+    for k, bit in enumerate([1, 1, 1, 0, 0, 1]):
+        assert f"vtrim{k} trim{k} 0 {bit * 1.62:g}\n" in deck
+    between = trim_bench.SECOND_FREEZE - trim_bench.RESUME
+    assert between == trim.CAL_CYCLES
+    assert trim_bench.RESET_RELEASE - 3 >= 8
+
+
+def test_case_netlist_renames_ota(tmp_path):
+    from legrim import trim_bench
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt legrim_ota1 inp inm\nr1 inp inm 1k\n.ends legrim_ota1\n"
+                       ".subckt legrim_ota2 inp inm\n.ends legrim_ota2\n")
+    case = tmp_path / "case.spice"
+    case.write_text(".subckt legrim_ota1 inp inm\n.ends legrim_ota1\n")
+    text = (tmp_path / trim_bench.netlist_for_case(netlist, case, tmp_path)).read_text()
+    assert ".subckt legrim_ota1_core inp inm" in text
+    assert ".ends legrim_ota1_core" in text
+    assert ".subckt legrim_ota2 inp inm" in text
+    netlist.write_text(".subckt legrim_ota2 inp inm\n.ends\n")
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.netlist_for_case(netlist, case, tmp_path)
+
+
+def test_bench_without_signoff_fails(monkeypatch, capsys):
+    from legrim import trim_bench
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim_bench.main([]) == 1
