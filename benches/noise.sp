@@ -26,15 +26,15 @@ vtestm testm 0 dc 0
 
 xota gatep gatem outp outm cmfb1 cmfb2 phase1 phase1b phase2 phase2b vbn vcn vcp vbp vbl vrep vcmr vdd 0 legrim_ota1
 
-* loop break at the gates
+* loop break at the gates, summing nodes held at vcmx with a weak dc-only balance of the outputs
 lgatep sump gatep 1e12
 cgatep testp gatep 1u
 lsump sumdcp sump 1e12
-bsump sumdcp 0 v=v(vcmx)-(v(outp)-v(outm))/2
+bsump sumdcp 0 v=v(vcmx)-(v(outp)-v(outm))/100
 lgatem summ gatem 1e12
 cgatem testm gatem 1u
 lsumm sumdcm summ 1e12
-bsumm sumdcm 0 v=v(vcmx)+(v(outp)-v(outm))/2
+bsumm sumdcm 0 v=v(vcmx)+(v(outp)-v(outm))/100
 
 * input capacitance copy
 etail tailcopy 0 xota.tail 0 1

@@ -1,12 +1,12 @@
 .subckt legrim_bias ibias vrefp vrefn vbn vcn vcp vbp vbl vrep vcmx vcmr vdd vss
 
 * reference diode and sinks
-xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ two units of the ota1 tail, 10 ua
+xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ two fingers of the ota1 tail, 10 ua
 xfilter ibias vbn vss sky130_fd_pr__res_high_po_1p41 l=40  $ about 10 kohm with the decoupling capacitor filters the input
 xdecapbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pf
-xsinkbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit, 5 ua
-xsinkcp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit, 5 ua
-xsinkrep vrep vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit, 5 ua
+xsinkbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one tail finger, 5 ua
+xsinkcp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one tail finger, 5 ua
+xsinkrep vrep vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one tail finger, 5 ua
 
 * pmos load and cascode replicas
 xloadbp loadbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one finger of the stage 1 load, 5 ua
@@ -18,14 +18,14 @@ xdiodecp vcp vcp sourcecp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32
 xreplica vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the ota1 driver, 5 ua
 
 * pmos sources
-xloadbl loadbl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one load finger, 5 ua
-xcascbl vbl vcp loadbl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one cascode finger
 xloadcn loadcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one load finger, 5 ua
 xcasccn vcn vcp loadcn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one cascode finger
 xloadcmx loadcmx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one load finger, 5 ua
 xcasccmx vcmx vcp loadcmx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one cascode finger
 
 * nmos replicas
+* the sink replica is fed by a second driver replica at the driver's own vds, so the sinks match the drivers
+xreplicabl vbl vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the ota1 driver
 xdiodebl vbl vbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1/16 of the ota1 second-stage sink
 xdropcn sourcecn vss vss sky130_fd_pr__res_high_po_0p69 l=212  $ 100 kohm, tail plus input vds near 0.5 v
 xdiodecn vcn vcn sourcecn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one finger of the ota1 cascode
@@ -36,7 +36,7 @@ xdiodecmx vcmx vcmx sourcecmx vss sky130_fd_pr__nfet_01v8 w=10 l=3 nf=1 ad=2.9 a
 xupper vrefp vcmr vss sky130_fd_pr__res_high_po_0p69 l=420  $ about 200 kohm a side, 2 ua from the references
 xlower vcmr vrefn vss sky130_fd_pr__res_high_po_0p69 l=420
 
-* decoupling
+* decoupling, bottom plates on a supply so their parasitic needs no wire load
 xdecapcmx1 vcmx vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 10 pf holds vcmx while the sampling top plates are switched onto it
 xdecapcmx2 vcmx vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdecapcmr vcmr vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pf

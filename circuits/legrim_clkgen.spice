@@ -10,7 +10,7 @@ xclock_p clock_bar clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xgate1_na start1_n clk stack1a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xgate1_nb stack1a en stack1b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xgate1_nc stack1b release1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* parallel pmos at about twice the nmos strength
+* each parallel pmos pulls up alone, so it is sized to match the nmos stack
 xgate1_pa start1_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgate1_pb start1_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgate1_pc start1_n release1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,6 +34,7 @@ xp1_mp drive1_n early1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=
 * output stage for 0.5 pF of switch gates in under 1 ns at slow_cold
 xp1_on p1 drive1_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp1_op p1 drive1_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* p1b path sized as the p1 path
 xp1b_mn drive1b start1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1b_mp drive1b start1_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp1b_on p1b drive1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -73,10 +74,12 @@ xp1db_op p1db drive1db vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.
 * phase 2 may start only after p1d has fallen and this rc has run out, which sets the gap
 xhold1_r p1d hold1 vss sky130_fd_pr__res_high_po_0p35 l=15
 xhold1_c hold1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* minimum size, it feeds one nand input
 xrelease2_n release2 hold1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrelease2_p release2 hold1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * phase 2 drivers
+* sized as the phase 1 drivers
 xp2_sn early2 start2_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp2_sp early2 start2_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2_mn drive2_n early2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -93,12 +96,14 @@ xdummy_n dummy_n early2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xdummy_p dummy_n early2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * phase 2 delay
+* as the phase 1 delay
 xdelay2_r early2 ramp2 vss sky130_fd_pr__res_high_po_0p35 l=13.5
 xdelay2_c ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xp2d_in start2d_n ramp2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2d_ip start2d_n ramp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * delayed phase 2 drivers
+* sized as the phase 1 drivers
 xp2d_sn late2 start2d_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp2d_sp late2 start2d_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2d_mn drive2d_n late2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -111,6 +116,7 @@ xp2db_on p2db drive2db vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xp2db_op p2db drive2db vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * non-overlap from p2d
+* as from p1d
 xhold2_r p2d hold2 vss sky130_fd_pr__res_high_po_0p35 l=15
 xhold2_c hold2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrelease1_n release1 hold2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

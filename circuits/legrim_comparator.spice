@@ -24,8 +24,9 @@ xreset_p regen_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 
 xreset_m regen_m strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
 * latch node buffers
-* the sr latch loads the latch nodes by a state-dependent gate capacitance, which held 1 mV
-* decisions at the previous result, so each latch node sees only an inverter that always starts from the same state
+* the sr latch loads the latch nodes with a gate capacitance that depends on its state, which
+* held 1 mV decisions at the previous result, so each latch node drives only a minimum inverter
+* that always starts from the same state
 xbuffer_pan sense_p regen_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuffer_pap sense_p regen_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer_pbn set_n sense_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -37,6 +38,7 @@ xbuffer_mbp clear_n sense_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 
 * nand sr latch
 * set_n low sets q, clear_n low clears it, both high hold
+* small, the latch drives only the output buffers
 xset_na q set_n set_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xset_nb set_stack q_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xset_pa q set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

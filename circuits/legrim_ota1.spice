@@ -1,7 +1,7 @@
 .subckt legrim_ota1 inp inm outp outm cmfb1 cmfb2 p1 p1b p2 p2b vbn vcn vcp vbp vbl vrep vcmr vdd vss
 
 * tail and input pair
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6  $ 20 units of the bias diode, 100 ua
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6  $ 10 times the bias diode, 100 ua
 xinp cascp inp tail vss sky130_fd_pr__nfet_01v8 w=100 l=3 nf=10 ad=29 as=29 pd=205.8 ps=205.8  $ 300 um2 for flicker noise
 xinm cascm inm tail vss sky130_fd_pr__nfet_01v8 w=100 l=3 nf=10 ad=29 as=29 pd=205.8 ps=205.8  $ 300 um2 for flicker noise
 
@@ -10,12 +10,12 @@ xncascp s1p vcn cascp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as
 xncascm s1m vcn cascm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8  $ lvt keeps vcn low, 2 um fingers as its bias replica
 xpcascp s1p vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8  $ low vdsat for the fast_hot headroom
 xpcascm s1m vcp loadm vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8  $ low vdsat for the fast_hot headroom
-xloadp loadp cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8  $ long for gain and flicker, weak inversion
-xloadm loadm cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8  $ long for gain and flicker, weak inversion
+xloadp loadp cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8  $ short gate keeps the cmfb node light, wide for a low vdsat
+xloadm loadm cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8  $ short gate keeps the cmfb node light, wide for a low vdsat
 
 * second stages
-xdrivep outp s1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ about 0.2 v overdrive at 80 ua, 1 um fingers as its replica
-xdrivem outm s1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ about 0.2 v overdrive at 80 ua, 1 um fingers as its replica
+xdrivep outp s1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ 0.3 v overdrive at 80 ua leaves the pmos stack room at fast_hot, 1 um fingers as its replica
+xdrivem outm s1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ 0.3 v overdrive at 80 ua leaves the pmos stack room at fast_hot, 1 um fingers as its replica
 xsinkp outp cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ 2 um fingers as its bias replica
 xsinkm outm cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ 2 um fingers as its bias replica
 
@@ -24,10 +24,12 @@ xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2  $ sets the unity-gain 
 xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2  $ sets the unity-gain frequency with the input pair gm
 
 * stage 1 cmfb
-xsense1p s1p cmfb1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ small against the second-stage gate
+* the load gates are kept small so that the refresh capacitors correct about a fifth of the error each cycle
+xsense1p s1p cmfb1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 50 ff, small against the stage 1 output
 xsense1m s1m cmfb1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xrefresh1p top1p bottom1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ half the sense capacitor
+xrefresh1p top1p bottom1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ equal to the sense capacitor for a fast refresh
 xrefresh1m top1m bottom1m sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* minimum lvt transmission gates keep the charge injected on the cmfb nodes small
 xst1pn top1p p1 s1p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xst1pp top1p p1b s1p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsb1pn bottom1p p1 cmfb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -46,9 +48,9 @@ xrb1mn bottom1m p2 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1
 xrb1mp bottom1m p2b vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * stage 2 cmfb
-xsense2p outp cmfb2 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xsense2p outp cmfb2 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51  $ a quarter of the sink gate capacitance
 xsense2m outm cmfb2 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xrefresh2p top2p bottom2p sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xrefresh2p top2p bottom2p sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51  $ equal to the sense capacitor
 xrefresh2m top2m bottom2m sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xst2pn top2p p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xst2pp top2p p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -68,10 +70,14 @@ xrb2mn bottom2m p2 vbl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1
 xrb2mp bottom2m p2b vbl vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads, mim bottom plates at 10% of the mim value to vss
-cwoutp outp vss 285f
-cwoutm outm vss 285f
+cwoutp outp vss 270f
+cwoutm outm vss 270f
 cwcmfb1 cmfb1 vss 20f
 cwcmfb2 cmfb2 vss 40f
+cwbottom1p bottom1p vss 5f
+cwbottom2p bottom2p vss 15f
+cwbottom1m bottom1m vss 5f
+cwbottom2m bottom2m vss 15f
 cws1p s1p vss 10f
 cws1m s1m vss 10f
 cwcascp cascp vss 10f

@@ -1,11 +1,4 @@
-"""Loop gain figures from the AC data that the OTA decks write with wrdata.
-
-Each file holds, for every frequency, the summing-node, gate and output
-differential voltages of one network as wrdata prints complex vectors
-(frequency, real, imaginary for each vector in turn).  The loop is broken at
-the OTA gates, so the loop gain is T = -v(sum)/v(gate) and the open-loop gain
-of the OTA is v(out)/v(gate).
-"""
+"""Phase margin, unity-gain frequency and DC gain of the OTA loops from wrdata files."""
 
 import argparse
 import math
@@ -22,7 +15,7 @@ class LoopDataError(ValueError):
 
 
 def read_wrdata(path):
-    """Return frequency and the three complex vectors of one wrdata file."""
+    """Frequency and the complex vsum, vgate and vout of one wrdata file."""
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -70,6 +63,7 @@ def unity_crossing(frequency, gain):
 
 def figures(frequency, vsum, vgate, vout):
     """Phase margin (deg), unity-gain frequency (Hz), DC gain (dB) and beta."""
+    # the loop is broken at the gates, so T = -v(sum)/v(gate) and the ota gain is v(out)/v(gate)
     loop = -vsum / vgate
     crossing, k, share = unity_crossing(frequency, loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))

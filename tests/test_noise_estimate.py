@@ -45,10 +45,11 @@ def run_noise(directory, series):
     # the bench with the kit models at tt and 85 c, optionally with a kit resistor in series with one gate
     body = open(os.path.join(ROOT, "benches", "noise.sp")).read().split("\n", 1)[1]
     if series:
-        body = body.replace("cgatepxphase2 testp gpxphase2 1u",
-                            "cgatepxphase2 testp seriesin 1u\nxseries seriesin gpxphase2 0 sky130_fd_pr__res_high_po_0p69 l=21\n"
-                            "xcopy copyin 0 0 sky130_fd_pr__res_high_po_0p69 l=21\nvcopy copyin 0 1")
-        body = body.replace(".control\nop\n", ".control\nop\nlet resistance = 1 / abs(i(vcopy))\necho \"series_ohm = $&resistance\"\n")
+        gate = "cgatep testp gatep 1u"
+        assert gate in body and ".control\n" in body
+        body = body.replace(gate, "cgatep testp seriesin 1u\nxseries seriesin gatep 0 sky130_fd_pr__res_high_po_0p69 l=21\n"
+                                  "xcopy copyin 0 0 sky130_fd_pr__res_high_po_0p69 l=21\nvcopy copyin 0 1")
+        body = body.replace(".control\n", ".control\nop\nlet resistance = 1 / abs(i(vcopy))\necho \"series_ohm = $&resistance\"\n", 1)
     cells = "".join(f".include {os.path.join(ROOT, 'circuits', name)}\n" for name in ("legrim_ota1.spice", "legrim_bias.spice"))
     deck = f"* noise known answer\n.lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp {TEMP_C}\n.param vdd=1.8\n{cells}{body}"
     path = os.path.join(directory, "deck.sp")
@@ -56,6 +57,7 @@ def run_noise(directory, series):
         handle.write(deck)
     result = subprocess.run(["ngspice", "-b", path], cwd=directory, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "Transient op" not in result.stdout, "the operating point fell back to a transient one"
     log = os.path.join(directory, "run.log")
     with open(log, "w") as handle:
         handle.write(result.stdout)
