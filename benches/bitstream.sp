@@ -58,6 +58,8 @@ cdout dout 0 20f
 xdut inp inn vrefp vrefn clk ibias rst cal en trim0 trim1 trim2 trim3 trim4 trim5 dout atestp atestn vdd 0 legrim_modulator
 
 .control
+* klu is about a sixth faster on this netlist, and no noise analysis runs here
+option klu
 save v(dout) v(clk)
 * 288 host samples, one at each falling clock edge
 let tstop = 288*390.625e-9 + 390.625e-9/2

@@ -27,10 +27,11 @@ cload_p2b p2b 0 0.5p
 cload_p2d p2d 0 0.5p
 cload_p2db p2db 0 0.5p
 
-* comparator on strobe
+* comparator on strobe, on its own supply to keep it out of the supply current
+vdd_comparator vdd_comparator 0 {vdd}
 vinp inp 0 0.81
 vinm inm 0 0.79
-xcomparator inp inm strobe dout doutb vdd vss legrim_comparator
+xcomparator inp inm strobe dout doutb vdd_comparator vss legrim_comparator
 cload_dout dout 0 50f
 cload_doutb doutb 0 50f
 

@@ -12,7 +12,7 @@ rsupply supply vdd 0.5
 csupply vdd 0 1n
 
 * clock and enable follow the ramp, the clock runs from the start
-* the first rising edge is placed so that cycle k ends at ramp + k periods
+* one rising clock edge comes exactly at the end of the ramp
 vclock unit 0 pulse(0 1 {ramp - 2*period} 1n 1n {period/2 - 1n} {period})
 bclock clock_source 0 v = v(unit)*v(supply)
 rclock clock_source clk 50

@@ -1,4 +1,6 @@
-.subckt legrim_int1 inp inn outp outm vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db dout doutb rst cal trim0 trim1 trim2 trim3 trim4 trim5 atestp atestn vdd vss
+.subckt legrim_int1 inp inn outp outm vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep
++ p1 p1b p1d p1db p2 p2b p2d p2db dout doutb rst cal trim0 trim1
++ trim2 trim3 trim4 trim5 atestp atestn vdd vss
 
 * amplifier
 xota sump sumn outp outm cmfb1 cmfb2 p1 p1b p2 p2b vbn vcn vcp vbp vbl vrep vcmr vdd vss legrim_ota1
@@ -9,7 +11,7 @@ xinv_cal_n calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xinv_cal_p calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv_rst_n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_rst_p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* each nand drives one switch gate of about 80 fF
+* sized for the switch gates they drive
 xnand_samp_n0 sampb p1d nand_samp_s0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnand_samp_n1 nand_samp_s0 calb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnand_samp_p0 sampb p1d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

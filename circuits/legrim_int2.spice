@@ -1,4 +1,5 @@
-.subckt legrim_int2 inp inn outp outm vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db dout doutb rst vdd vss
+.subckt legrim_int2 inp inn outp outm vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep
++ p1 p1b p1d p1db p2 p2b p2d p2db dout doutb rst vdd vss
 
 * amplifier
 xota sump sumn outp outm cmfb1 cmfb2 p1 p1b p2 p2b vbn vcn vcp vbp vbl vrep vcmr vdd vss legrim_ota2
@@ -7,7 +8,7 @@ xota sump sumn outp outm cmfb1 cmfb2 p1 p1b p2 p2b vbn vcn vcp vbp vbl vrep vcmr
 * static, so minimum size
 xinv_rst_n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_rst_p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* each nand drives one switch gate of about 25 fF
+* sized for the switch gates they drive
 xnand_up_n0 upb p2d nand_up_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand_up_n1 nand_up_s0 dout vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand_up_p0 upb p2d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

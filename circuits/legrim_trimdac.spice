@@ -1,4 +1,5 @@
-.subckt legrim_trimdac topp topn trim0 trim1 trim2 trim3 trim4 trim5 p1 p1b p2 p2b vrefp vrefn vcmr vdd vss
+.subckt legrim_trimdac topp topn trim0 trim1 trim2 trim3 trim4 trim5
++ p1 p1b p2 p2b vrefp vrefn vcmr vdd vss
 
 * bit complements
 * static, so minimum size
@@ -90,8 +91,8 @@ xxp_cm_p xp p1b vcmr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 xxn_cm_n xn p1 vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xxn_cm_p xn p1b vcmr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* unit array, side p
-* The bridge is one unit over 32 on its node, so each 40 fF unit gives 1.25 fF at the top.
+* unit arrays
+* The bridge is one unit against 32 on its node, so each 40 fF unit gives 1.25 fF at the top.
 * Units this large keep the corner spread of the step against Cs1 near 3%.
 xcbridgep xp topp sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcp0_0 xp bp0 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
@@ -125,10 +126,6 @@ xcp4_12 xp bp4 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcp4_13 xp bp4 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcp4_14 xp bp4 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcp4_15 xp bp4 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
-
-* unit array, side n
-* The bridge is one unit over 32 on its node, so each 40 fF unit gives 1.25 fF at the top.
-* Units this large keep the corner spread of the step against Cs1 near 3%.
 xcbridgen xn topn sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcn0_0 xn bn0 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcn1_0 xn bn1 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33

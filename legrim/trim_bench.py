@@ -3,13 +3,14 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from legrim import trim
 
 PERIOD = 390.625e-9
 CLOCK_DELAY = PERIOD / 4
+# Reset is held from power-up through cycle 24. Eight cycles after the supply ramp leave the
+# OTA common-mode loops unsettled, and the window then reads a starved input pair.
 RESET_RELEASE = 24
 FIRST_FREEZE = RESET_RELEASE + 1
 RESUME = FIRST_FREEZE + 3
@@ -22,7 +23,7 @@ TRIM_POINT = (1.8, 27.0)
 RESIDUAL_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
 SWEEP_CODES = [0, 1, -1, 4, -4, 16, -16, 31, -31]
 REPEAT_TOLERANCE = 1e-6
-WORKERS = 1
+NOMINAL_STEP = 0.5e-3
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -234,9 +235,8 @@ def trim_sample(bench):
     untrimmed = trim.offset_from_drift(result.untrimmed_drift)
     at_trim = trim.offset_from_drift(result.drift)
 
-    jobs = [(result.code, vdd, temp)] + [(result.code, v, t) for v, t in RESIDUAL_POINTS]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = list(pool.map(lambda job: bench.drift(*job), jobs))
+    points = [TRIM_POINT] + RESIDUAL_POINTS
+    outcomes = [bench.drift(result.code, *point) for point in points]
     repeat = outcomes[0][0] - result.drift
     if abs(repeat) > REPEAT_TOLERANCE:
         raise BenchError(f"two runs at code {result.code} differ by {repeat:.3g} V")
@@ -260,14 +260,12 @@ def trim_sample(bench):
 
 
 def sweep(bench, vdd, temp):
-    with ThreadPoolExecutor(WORKERS) as pool:
-        drifts = list(pool.map(lambda code: bench.drift(code, vdd, temp)[0], SWEEP_CODES))
-    by_code = dict(zip(SWEEP_CODES, drifts))
+    by_code = {code: bench.drift(code, vdd, temp)[0] for code in SWEEP_CODES}
     for code in sorted(by_code):
         label = f"{code:+d}".replace("-", "m").replace("+", "p")
         report(f"drift_code_{label}_mv", 1e3 * by_code[code])
     slopes = [(by_code[0] - by_code[code]) / code for code in SWEEP_CODES if code]
-    nominal = 1e-3 * trim.A1 * trim.CAL_CYCLES * 0.5
+    nominal = trim.A1 * trim.CAL_CYCLES * NOMINAL_STEP
     ordered = [by_code[code] for code in sorted(by_code)]
     monotonic = all(a > b for a, b in zip(ordered, ordered[1:]))
     report("drift_per_code_mv", 1e3 * sum(slopes) / len(slopes))
