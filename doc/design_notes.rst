@@ -30,3 +30,24 @@ Output common-mode offset at fast_hot
 CMFB charge injection
    The output common mode was 23 mV off at tt. The CMFB switches are now minimum-size 0.42 µm LVT transmission gates.
 
+Comparator and clock generator
+------------------------------
+
+Comparator repeating its previous decision
+   With ±1 mV inputs, 15 of 24 decisions at tt repeated the previous one. The SR latch loaded the regenerating nodes with a gate capacitance that depends on its state. A pair of minimum inverters now stands between each latch node and the SR latch.
+
+Inverted ±1 mV decisions at 1.1 V common mode
+   The cause was numerical: 1 mV moves the triode currents by about 0.15%, below what the default reltol resolves. The comparator bench sets reltol = 1e-5, vntol = 1e-7 and abstol = 1e-14. Small decisions inside the modulator benches, which run at the default tolerances, can be affected in the same way; the loop shapes such errors like comparator offset.
+
+Latch too slow at slow_cold
+   At 0.5 V common mode and -40 °C the latch did not resolve within phase 1 with 4 µm input devices, which are below threshold there. The inputs are now 16 µm and the strobe switches 4 µm, and the decision takes 52 ns.
+
+Spread of the delayed phases
+   With a standard PMOS receiver the p1d and p2d delays spread from 1.87 to 4.23 ns over the corners, because the rise and fall delays followed the receiver threshold in opposite directions. An LVT PMOS receiver (1.2/0.35 µm) with 13.5 µm of poly in the RC gives 2.01 to 3.97 ns.
+
+Complement skew at slow_cold
+   p1 and p1b were 0.65 ns apart with 0.95 ns edges. The output PMOS was widened to 12 µm and the first stage enlarged, giving 0.22 ns of skew and 0.78 ns edges.
+
+ngspice control language
+   In let and if statements, > and != are taken as output redirection, so gt, lt and ne are used. Runs outside signoff lack its .spiceinit (ngbehavior = hsa) and give wrong modulator results, so every bench is run through signoff.
+
