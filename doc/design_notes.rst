@@ -51,3 +51,15 @@ Complement skew at slow_cold
 ngspice control language
    In let and if statements, > and != are taken as output redirection, so gt, lt and ne are used. Runs outside signoff lack its .spiceinit (ngbehavior = hsa) and give wrong modulator results, so every bench is run through signoff.
 
+Integrators and trim
+--------------------
+
+Power-up into cal
+   With 8 reset cycles after the supply ramp, the summing-node common mode at the start of the window was 0.37 V above vcmx in one run and 0.29 V below it in an identical one. The tail collapsed to 4 mV, the common mode rang for about 25 cycles, and the cal sweep read a false -0.45 mV offset with 5.9 to 6.7 mV a code. The summing-node common mode floated through reset while the OTA1 output common-mode loop was still settling, and the output swing coupled through Ci1 and starved the tail. rst now also ties sump and sumn to vcmx, and the trim bench holds rst from power-up through cycle 24. The rst change alone did not cure it, because at release the output common mode was still at 1.1 V.
+
+Trim bench oversubscribing the machine
+   A sampled trim run started six samples with two ngspice runs each, because signoff already runs the samples in parallel. The bench now runs one ngspice at a time.
+
+Drift reads in ngspice measures
+   ngspice rejects v(a,b) inside meas, so each read is taken as two find measures. A parameter named sgn clashes with the built-in function.
+

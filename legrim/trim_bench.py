@@ -27,12 +27,20 @@ NOMINAL_STEP = 0.5e-3
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# the decks run from the sample's own folder, where ngspice finds no .spiceinit of the bench
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
 DECK = """\
 first integrator drift in cal, trim code {code}
 {header}
 .include {netlist}
 .include {root}/circuits/legrim_int1.spice
-.include {root}/circuits/legrim_int2.spice
 
 * supply ramp with the clock running
 vsupply supply 0 pwl(0 0 1u {vdd})
@@ -77,8 +85,31 @@ xbias ibias vrefp vrefn vbn vcn vcp vbp vbl vrep vcmx vcmr vdd 0 legrim_bias
 xclkgen clk en p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 legrim_clkgen
 xint1 inp inn o1p o1m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db
 + dout doutb rst cal trim0 trim1 trim2 trim3 trim4 trim5 atestp atestn vdd 0 legrim_int1
-xint2 o1p o1m o2p o2m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db
-+ dout doutb rst vdd 0 legrim_int2
+
+* second integrator's input network as the load
+* its summing nodes sit on vcmx, and dout low puts vrefn on the p side in p2d
+xload_samp_pn load_botp p1d o1p 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_samp_pp load_botp p1db o1p vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xload_samp_mn load_botn p1d o1m 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_samp_mp load_botn p1db o1m vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xload_dac_p load_botp p2d vrefn 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_dac_m load_botn p2db vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xload_top_p1n load_topp p1 vcmx 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_top_p1p load_topp p1b vcmx vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xload_top_m1n load_topn p1 vcmx 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_top_m1p load_topn p1b vcmx vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xload_top_p2n load_topp p2 vcmx 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_top_p2p load_topp p2b vcmx vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xload_top_m2n load_topn p2 vcmx 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_top_m2p load_topn p2b vcmx vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xload_csp0 load_topp load_botp sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xload_csp1 load_topp load_botp sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xload_csn0 load_topn load_botn sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xload_csn1 load_topn load_botn sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+cload_botp load_botp 0 50f
+cload_botn load_botn 0 50f
+cload_o1p o1p 0 20f
+cload_o1m o1m 0 20f
 
 .control
 save v(atestp) v(atestn) v(vcmx) v(xint1.sump) v(xint1.sumn) v({ota}.tail) @m.{ota}.xtail.msky130_fd_pr__nfet_01v8[vdsat]
@@ -141,6 +172,7 @@ class Bench:
         self.netlist = netlist
         self.ota = ota
         self.count = 0
+        (self.workdir / ".spiceinit").write_text(SPICEINIT)
 
     def deck(self, code, vdd, temp):
         freeze1 = rise(FIRST_FREEZE) + FREEZE_DELAY
