@@ -58,12 +58,12 @@ cdout dout 0 20f
 xdut inp inn vrefp vrefn clk ibias rst cal en trim0 trim1 trim2 trim3 trim4 trim5 dout atestp atestn vdd 0 legrim_modulator
 
 .control
-* klu is about a sixth faster on this netlist, and no noise analysis runs here
+* klu and an 8 ns largest step are each about a fifth faster here; no noise analysis runs in this deck
 option klu
 save v(dout) v(clk)
 * 288 host samples, one at each falling clock edge
 let tstop = 288*390.625e-9 + 390.625e-9/2
-tran 2n $&tstop uic
+tran 8n $&tstop 0 8n uic
 wrdata bitstream.txt v(clk) v(dout)
 .endc
 .end
