@@ -41,7 +41,7 @@ The plan was reviewed against the specification before design work, by working c
      - A sign-only search truncates, so the residual reaches a whole step, and 5 fF MIM units move the step by 25% over corners.
      - serious
      - The final magnitude is compared with its neighbour and the smaller drift is kept, units are 20 fF or more, and out of range is decided at magnitude 31.
-     - The trim search's unit tests (``tests/test_trim.py``). The code sweep of the extracted DAC at slow_cold and fast_hot is pending (it needs the drawn core).
+     - The trim search's unit tests (``tests/test_trim.py``). An offset of ±15.6 mV is trimmed to magnitude 31 within half a 0.5 mV step, so the search reports it as beyond full scale rather than out of range; ±20 mV is out of range at every step. The code sweep of the extracted DAC at slow_cold and fast_hot is pending (it needs the drawn core).
    * - 7
      - Input devices sized for flicker noise put about 2 pF on each summing node, so β falls to 0.56 and the slew current must also charge the Ahuja capacitor.
      - serious

@@ -40,7 +40,37 @@ Every block is a hand-written ngspice subcircuit on the kit's devices in `circui
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run (`signoff run signoff/legrim.toml -j 8`) of the circuits at commit d943953, on the schematic with estimated wire loads. No layout is extracted yet. The worst value over the row's corners is given, and mismatch rows are worst over 6 fixed-seed samples at each of tt, slow_cold and fast_hot.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_tt, bitstream mean error at x = -0.5, 0, +0.5 | at most 0.02 FS | 0.0078 FS | tt | met |
+| bitstream_mean, the same at every corner | at most 0.02 FS | 0.0078 FS | tt | met |
+| ota1_gain, first OTA DC gain | at least 66 dB | 69.0 dB | fast_hot | met |
+| ota1_phase_margin, worst of the phase-1, phase-2 and frozen networks | at least 55° | 58.6° | fast_hot | met |
+| ota2_phase_margin | at least 55° | 72.7° | fast_hot | met |
+| startup, cycles until both OTAs' common modes settle | at most 32 | 41 | fast_hot | missed, pending |
+| offset_trimmed, worst over 1.62 to 1.98 V and -40 to 85 °C | at most 1 mV | 0.34 mV | slow_cold | met |
+| offset_trimmed_stretch | at most 0.5 mV | 0.34 mV | slow_cold | met |
+| offset_untrimmed, reported | none | 0.01 to 3.80 mV | | reported |
+| noise, in-band input noise at 85 °C (estimate from .noise plus kT/C) | at most 20 µV | 13.9 µV | fast_hot | met |
+| power | at most 1.2 mW | 0.85 mW | tt | met |
+| sndr, sndr_stretch, model_agreement | | not built | | pending |
+| ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending |
+| core_area | | no layout | | pending |
+
+The project adds rows of its own for the fixes of its design review, in the same run:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| trim_step_per_code, cal drift against code, worst departure from 6.4 mV a code | at most 10% | 0.22% | tt |
+| trim_monotonic | monotonic | monotonic | tt |
+| trim_offset_case, residual with a 3 mV offset in series with the OTA gate | at most 1 mV | 0.21 mV | tt |
+| cal_window_common_mode, summing node against vcmx at the window start, from power-up | at most 30 mV | 0.19 mV | slow_cold |
+| cal_window_tail, tail Vds - Vdsat at the window start | at least 0 V | 0.061 V | fast_hot |
+| int1_step_settling, 0.48 V step, relative error 180 ns into phase 2 | at most 1e-4 | 2.1e-7 | tt |
+
+The planted Ahuja fault (capacitors tied to the opposite side's cascode source) fails ota1_phase_margin in the same run. Everything not yet met or built is listed in `signoff/pending`.
 
 ## Using it
 
@@ -57,7 +87,20 @@ The project needs these tools on the machine: ngspice 45, GNU make, Python 3.11 
 
 ## CPU
 
-CPU_TABLE
+CPU times are taken from the run folders of the sign-off run named under Results, with eight runs going at once on 8 cores. The whole run took 320 CPU-minutes and 45 minutes of wall time, which is over the 30-minute aim.
+
+| Bench | Runs | CPU-minutes | Longest run |
+|---|---|---|---|
+| bitstream (288 cycles each) | 12 | 72 | 6.7 min |
+| trim (about 12 first-integrator transients of 63 cycles each) | 18 | 218 | 14.6 min |
+| trim_cal_sweep | 1 | 8 | 8.2 min |
+| trim_offset_case | 1 | 10 | 9.9 min |
+| startup (40 cycles) | 4 | 8 | 2.1 min |
+| power (96 cycles) | 1 | 4 | 4.1 min |
+| int1_step | 1 | 3 | 2.9 min |
+| ota1_ac, ota2_ac, noise | 12 | under 1 | 4 s |
+
+A modulator cycle takes 1.26 s on the schematic (376 MOSFETs), against the plan's 0.75 s, and a first-integrator cycle about 0.9 s. The plan's budget is redone from these figures. Once the core is extracted (taken as 1.6 times the schematic's time for every run that contains legrim_int1), the bitstream row takes about 115 CPU-minutes, model_agreement, which repeats the same transistor runs, another 115, and the trim row about 350. With the model, logic and the rest at about 20, the total is near 600 CPU-minutes, 75 minutes on 8 cores. That is within the 120-minute limit of a CI run but far over the 30-minute aim. The trim row is the part to cut. Each of its transients now starts from power-up and holds reset for 24 cycles, so running each sample's search as one transient with the code changed between reads would remove about a third of its time.
 
 ## Layout of the repository
 
