@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work, by working c
      - Input devices sized for flicker noise put about 2 pF on each summing node, so β falls to 0.56 and the slew current must also charge the Ahuja capacitor.
      - serious
      - Cp budgeted at 2 pF, a loop unity-gain target of 25 MHz at slow_hot, stage 1 at 2 × 50 µA, and Cc counted in the slew budget.
-     - ota1_ac prints β and the loop's unity-gain frequency at every corner, and ``int1_step`` runs the 0.48 V step transient at tt.
+     - ota1_ac prints β and the loop's unity-gain frequency at every corner. ``int1_step`` runs the 0.48 V step transient at tt, and its row compares the output 180 ns into phase 2 with the output 1 ns before the phase ends, so it shows that the step has stopped moving rather than its error against the ideal step. The slow_hot run of the review is pending with the corners.
    * - 8
      - In phase 1 and frozen, Cs1 is off the summing node and β is 1.3 times its phase-2 value, so a design with 60° in phase 2 has about 55° in phase 1.
      - serious

@@ -38,9 +38,17 @@ Every block is a hand-written ngspice subcircuit on the kit's devices in `circui
 | atestp, atestn | out | first integrator outputs through a switch and 20 kΩ each, connected only in cal |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+## Operation
+
+Phase 1 (clk high) samples the input onto Cs1 and the first integrator's output onto Cs2, and phase 2 integrates. Bottom-plate switches open 2 to 4 ns after the top-plate switches. The comparator decides at the start of phase 1 and its SR latch holds dout, which selects vrefp or vrefn on the sampling capacitors in the delayed phase 2. rst shorts each OTA's outputs together and ties both summing nodes to vcmx, so each Ci leaves reset with its common-mode charge set. A positive trim magnitude with trim5 low lowers the first integrator's drift, and one step is 0.5 mV of input offset (6.4 mV of drift over the 32-cycle window).
+
+The offset is measured in cal with the inputs shorted. cal puts both Cs1 bottom plates on vcmr in both phases, and the atest switches connect the first integrator's outputs to the tester. After 8 reset cycles with the phases running, reset is released, and atest is read after one cycle and again 32 cycles later, each time within 10 µs of freezing the phases with en low. The drift is the difference of the two reads, so the step that the reset leaves on Ci1 drops out. The trim search takes the sign bit from the untrimmed drift, binary-searches the magnitude on the drift's sign, and keeps the better of the final magnitude and its neighbour. It runs at 27 °C and 1.8 V, and the residual is then read at 1.62 and 1.98 V and at -40 and 85 °C.
+
+The control logic (legrim_ctrl) is not built yet. It must give the host a start input and a frozen flag, and each freeze must last exactly 25 cycles and then resume by itself, so that a tester need not be synchronised to the sequence.
+
 ## Results
 
-Every figure below comes from the sign-off run (`signoff run signoff/legrim.toml -j 8`) of the circuits at commit d943953, on the schematic with estimated wire loads. No layout is extracted yet. The worst value over the row's corners is given, and mismatch rows are worst over 6 fixed-seed samples at each of tt, slow_cold and fast_hot.
+Every figure below comes from the CI run (`bash .ci/run` on a clean clone, which runs `signoff run signoff/legrim.toml -j 8`) at commit 7c7715c, on the schematic with estimated wire loads. An earlier sign-off run of the same circuits in the work tree gave the same figures. No layout is extracted yet. The worst value over the row's corners is given, and mismatch rows are worst over 6 fixed-seed samples at each of tt, slow_cold and fast_hot.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -87,20 +95,20 @@ The project needs these tools on the machine: ngspice 45, GNU make, Python 3.11 
 
 ## CPU
 
-CPU times are taken from the run folders of the sign-off run named under Results, with eight runs going at once on 8 cores. The whole run took 320 CPU-minutes and 45 minutes of wall time, which is over the 30-minute aim.
+CPU times are taken from the run folders of the CI run named under Results, with eight runs going at once on 8 cores. The whole of `.ci/run` took 29.9 minutes of wall time, set-up included, and 205 CPU-minutes. An earlier run of the same benches in the work tree took 45 minutes and 320 CPU-minutes, so the machine's speed varies by half as much again and the 30-minute aim is met without margin.
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| bitstream (288 cycles each) | 12 | 72 | 6.7 min |
-| trim (about 12 first-integrator transients of 63 cycles each) | 18 | 218 | 14.6 min |
-| trim_cal_sweep | 1 | 8 | 8.2 min |
-| trim_offset_case | 1 | 10 | 9.9 min |
-| startup (40 cycles) | 4 | 8 | 2.1 min |
-| power (96 cycles) | 1 | 4 | 4.1 min |
-| int1_step | 1 | 3 | 2.9 min |
-| ota1_ac, ota2_ac, noise | 12 | under 1 | 4 s |
+| bitstream (288 cycles each) | 12 | 45 | 4.2 min |
+| trim (about 12 first-integrator transients of 63 cycles each) | 18 | 138 | 9.6 min |
+| trim_cal_sweep | 1 | 5.7 | 5.7 min |
+| trim_offset_case | 1 | 8.3 | 8.3 min |
+| startup (40 cycles) | 4 | 3.8 | 1.0 min |
+| power (96 cycles) | 1 | 2.3 | 2.3 min |
+| int1_step | 1 | 2.3 | 2.3 min |
+| ota1_ac, ota2_ac, noise and the planted fault | 16 | under 1 | 4 s |
 
-A modulator cycle takes 1.26 s on the schematic (376 MOSFETs), against the plan's 0.75 s, and a first-integrator cycle about 0.9 s. The plan's budget is redone from these figures. Once the core is extracted (taken as 1.6 times the schematic's time for every run that contains legrim_int1), the bitstream row takes about 115 CPU-minutes, model_agreement, which repeats the same transistor runs, another 115, and the trim row about 350. With the model, logic and the rest at about 20, the total is near 600 CPU-minutes, 75 minutes on 8 cores. That is within the 120-minute limit of a CI run but far over the 30-minute aim. The trim row is the part to cut. Each of its transients now starts from power-up and holds reset for 24 cycles, so running each sample's search as one transient with the code changed between reads would remove about a third of its time.
+A modulator cycle takes 0.78 s on the schematic (376 MOSFETs), close to the plan's 0.75 s, and a first-integrator cycle with its clock generator, bias and load about 0.6 s. The plan's budget is redone from these figures. Once the core is extracted (taken as 1.6 times the schematic's time for every run that contains legrim_int1), the bitstream row takes about 72 CPU-minutes, model_agreement, which repeats the same transistor runs, another 72, and the trim rows about 240. With the model, logic and the rest at about 30, the total is near 410 CPU-minutes, 52 minutes on 8 cores. That is within the 120-minute limit of a CI run but over the 30-minute aim. The trim row is the part to cut. Each of its transients now starts from power-up and holds reset for 24 cycles, so running each sample's search as one transient, with the code changed between reads, would remove about a third of its time.
 
 ## Layout of the repository
 
