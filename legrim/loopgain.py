@@ -44,6 +44,14 @@ def read_wrdata(path):
     return frequency, vsum, vgate, vout
 
 
+def check_operating_point(path):
+    """Fail where ngspice replaced a failed operating point by a transient one."""
+    with open(path, errors="replace") as log:
+        text = log.read()
+    if "transient op" in text.lower():
+        raise LoopDataError(f"{path}: the operating point fell back to a transient one")
+
+
 def unity_crossing(frequency, gain):
     """First frequency where |gain| falls through 1, interpolated in log-log."""
     magnitude = np.abs(gain)
@@ -100,12 +108,14 @@ def main(argv=None):
     parser.add_argument("files", nargs="+", help="wrdata files, one a network")
     parser.add_argument("--names", nargs="+", help="network names, default from the file names")
     parser.add_argument("--loop", help="network whose unity-gain frequency is printed as loop_ugf_mhz")
+    parser.add_argument("--log", default="run.log", help="deck log, read for an operating-point fallback")
     arguments = parser.parse_args(argv)
     names = arguments.names or [os.path.splitext(os.path.basename(f))[0].split("_")[-1] for f in arguments.files]
     if len(names) != len(arguments.files) or len(set(names)) != len(names):
         parser.error("one distinct name a file is needed")
     directory = os.environ.get("SIGNOFF_DIR", os.getcwd())
     try:
+        check_operating_point(os.path.join(directory, arguments.log))
         results, lines = report(arguments.files, names, directory)
     except (OSError, LoopDataError) as error:
         print(f"loopgain: {error}", file=sys.stderr)

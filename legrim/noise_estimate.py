@@ -62,6 +62,7 @@ def main(argv=None):
         print("noise_estimate: SIGNOFF_TEMP is not set to a number", file=sys.stderr)
         return 1
     try:
+        loopgain.check_operating_point(os.path.join(directory, arguments.log))
         parts = read_parts(os.path.join(directory, arguments.log))
         loop = loopgain.figures(*loopgain.read_wrdata(os.path.join(directory, arguments.loop)))
     except (OSError, NoiseDataError, loopgain.LoopDataError) as error:

@@ -97,3 +97,14 @@ def test_lead_at_crossing_reads_as_failure(tmp_path):
     vsum = 0.5 * vout
     margin = loopgain.figures(frequency, vsum, vgate, vout)["phase_margin_deg"]
     assert margin < 0
+
+
+def test_operating_point_fallback_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    loopgain.check_operating_point(str(log))
+    log.write_text("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(loopgain.LoopDataError):
+        loopgain.check_operating_point(str(log))
+    with pytest.raises(OSError):
+        loopgain.check_operating_point(str(tmp_path / "absent.log"))
