@@ -48,7 +48,7 @@ The control logic (legrim_ctrl) is not built yet. It must give the host a start 
 
 ## Results
 
-Every figure below comes from the CI run (`bash .ci/run` on a clean clone, which runs `signoff run signoff/legrim.toml -j 8`) at commit 7c7715c, on the schematic with estimated wire loads. An earlier sign-off run of the same circuits in the work tree gave the same figures. No layout is extracted yet. The worst value over the row's corners is given, and mismatch rows are worst over 6 fixed-seed samples at each of tt, slow_cold and fast_hot.
+Every figure below comes from the CI run (`bash .ci/run` on a clean clone, which runs `signoff run signoff/legrim.toml -j 8`) at commit ef23ec9, on the schematic with estimated wire loads. Earlier runs of the same circuits (a sign-off run in the work tree and a CI run at commit 7c7715c) gave the same figures. No layout is extracted yet. The worst value over the row's corners is given, and mismatch rows are worst over 6 fixed-seed samples at each of tt, slow_cold and fast_hot.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ The project needs these tools on the machine: ngspice 45, GNU make, Python 3.11 
 
 ## CPU
 
-CPU times are taken from the run folders of the CI run named under Results, with eight runs going at once on 8 cores. The whole of `.ci/run` took 29.9 minutes of wall time, set-up included, and 205 CPU-minutes. An earlier run of the same benches in the work tree took 45 minutes and 320 CPU-minutes, so the machine's speed varies by half as much again and the 30-minute aim is met without margin.
+CPU times are taken from the run folders of the CI run at commit 7c7715c, with eight runs going at once on 8 cores. The whole of `.ci/run` took 29.9 minutes of wall time, set-up included, and 205 CPU-minutes, and the CI run named under Results took 29.8 minutes and 208 CPU-minutes. An earlier run of the same benches in the work tree took 45 minutes and 320 CPU-minutes, so the machine's speed varies by half as much again and the 30-minute aim is met without margin.
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
