@@ -38,15 +38,22 @@ rclk clksrc clk 50
 * control pins, driven as legrim_ctrl drives them after power-up
 vrst rstsrc 0 pwl(0 0 10n {vdd} {reset_cycles*period} {vdd} {reset_cycles*period+2n} 0)
 rrst rstsrc rst 100
-vcal cal 0 0
+vcal cal_source 0 0
+rcal cal_source cal 100
 ven ensrc 0 pwl(0 0 10n {vdd})
 ren ensrc en 100
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
-vtrim5 trim5 0 0
+vtrim0 trim0_source 0 0
+rtrim0 trim0_source trim0 100
+vtrim1 trim1_source 0 0
+rtrim1 trim1_source trim1 100
+vtrim2 trim2_source 0 0
+rtrim2 trim2_source trim2 100
+vtrim3 trim3_source 0 0
+rtrim3 trim3_source trim3 100
+vtrim4 trim4_source 0 0
+rtrim4 trim4_source trim4 100
+vtrim5 trim5_source 0 0
+rtrim5 trim5_source trim5 100
 
 * atest pins see the tester's probe capacitance
 catestp atestp 0 10p

@@ -41,14 +41,22 @@ ibias bias_supply ibias 10u
 ribias bias_supply ibias 5meg
 
 * control pins low, trim code 0
-vrst rst 0 0
-vcal cal 0 0
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
-vtrim5 trim5 0 0
+vrst rst_source 0 0
+rrst rst_source rst 100
+vcal cal_source 0 0
+rcal cal_source cal 100
+vtrim0 trim0_source 0 0
+rtrim0 trim0_source trim0 100
+vtrim1 trim1_source 0 0
+rtrim1 trim1_source trim1 100
+vtrim2 trim2_source 0 0
+rtrim2 trim2_source trim2 100
+vtrim3 trim3_source 0 0
+rtrim3 trim3_source trim3 100
+vtrim4 trim4_source 0 0
+rtrim4 trim4_source trim4 100
+vtrim5 trim5_source 0 0
+rtrim5 trim5_source trim5 100
 
 * tester probe on the atest pins, host input on dout
 catestp atestp 0 10p

@@ -73,8 +73,10 @@ vcal calsrc 0 {vdd}
 rcal calsrc cal 100
 ven ensrc 0 pwl(0 0 10n {vdd} {freeze1} {vdd} {freeze1_end} 0 {resume} 0 {resume_end} {vdd} {freeze2} {vdd} {freeze2_end} 0)
 ren ensrc en 100
-vdout dout 0 0
-vdoutb doutb 0 {vdd}
+vdout dout_source 0 0
+rdout dout_source dout 100
+vdoutb doutb_source 0 {vdd}
+rdoutb doutb_source doutb 100
 {trim_sources}
 
 * tester probe on the atest pins
@@ -180,7 +182,8 @@ class Bench:
         resume = rise(RESUME) + FREEZE_DELAY
         sources = []
         for k, bit in enumerate(trim.trim_bits(code)):
-            sources.append(f"vtrim{k} trim{k} 0 {bit * vdd:g}")
+            sources.append(f"vtrim{k} trim{k}_source 0 {bit * vdd:g}")
+            sources.append(f"rtrim{k} trim{k}_source trim{k} 100")
         header = f"{self.header}\n.temp {temp:g}\n.param vdd={vdd:g}"
         return DECK.format(
             code=code,
