@@ -185,7 +185,7 @@ def test_bench_deck_sequence(tmp_path):
     deck = bench.deck(-7, 1.62, -40)
     assert ".temp -40\n.param vdd=1.62" in deck
     for k, bit in enumerate([1, 1, 1, 0, 0, 1]):
-        assert f"vtrim{k} trim{k} 0 {bit * 1.62:g}\n" in deck
+        assert f"vtrim{k} trim{k}_source 0 {bit * 1.62:g}\n" in deck
     between = trim_bench.SECOND_FREEZE - trim_bench.RESUME
     assert between == trim.CAL_CYCLES
     assert trim_bench.RESET_RELEASE - 3 >= 8
