@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry records a design failure met while building Legrim: what was seen, why, and what was changed. The figures in these notes come from single-bench development runs (`signoff sim` of the bench that the entry names, at the typical corner unless a corner is named) on the circuits as they stood at the time. The current figures and the run that made them are in the README.
+Each entry records a design failure met while building Legrim: what was seen, why, and what was changed. The figures in these notes come from single-bench development runs (``signoff sim`` of the bench that the entry names, at the typical corner unless a corner is named) on the circuits as they stood at the time. The current figures and the run that made them are in the README.
 
 First OTA and bias
 ------------------
