@@ -48,7 +48,7 @@ The control logic (legrim_ctrl) is not built yet. It must give the host a start 
 
 ## Results
 
-Every figure below comes from the CI run (`bash .ci/run` on a clean clone, which runs `signoff run signoff/legrim.toml -j 8`) at commit ef23ec9, on the schematic with estimated wire loads. Earlier runs of the same circuits (a sign-off run in the work tree and a CI run at commit 7c7715c) gave the same figures. No layout is extracted yet. The worst value over the row's corners is given, and mismatch rows are worst over 6 fixed-seed samples at each of tt, slow_cold and fast_hot.
+Every figure below comes from the CI run (`bash .ci/run` on a clean clone, which runs `signoff run signoff/legrim.toml -j 8`) at commit 43a8671, on the schematic with estimated wire loads. Earlier runs of the same circuits, before the static control pins of the benches were given a 100 Ω source resistance (a sign-off run in the work tree and CI runs at commits 7c7715c and ef23ec9), gave the same figures to the precision shown, but for 41 start-up cycles at fast_hot. No layout is extracted yet. The worst value over the row's corners is given, and mismatch rows are worst over 6 fixed-seed samples at each of tt, slow_cold and fast_hot.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Every figure below comes from the CI run (`bash .ci/run` on a clean clone, which
 | ota1_gain, first OTA DC gain | at least 66 dB | 69.0 dB | fast_hot | met |
 | ota1_phase_margin, worst of the phase-1, phase-2 and frozen networks | at least 55° | 58.6° | fast_hot | met |
 | ota2_phase_margin | at least 55° | 72.7° | fast_hot | met |
-| startup, cycles until both OTAs' common modes settle | at most 32 | 41 | fast_hot | missed, pending |
+| startup, cycles until both OTAs' common modes settle | at most 32 | 40 | fast_hot | missed, pending |
 | offset_trimmed, worst over 1.62 to 1.98 V and -40 to 85 °C | at most 1 mV | 0.34 mV | slow_cold | met |
 | offset_trimmed_stretch | at most 0.5 mV | 0.34 mV | slow_cold | met |
 | offset_untrimmed, reported | none | 0.01 to 3.80 mV | | reported |
@@ -95,7 +95,7 @@ The project needs these tools on the machine: ngspice 45, GNU make, Python 3.11 
 
 ## CPU
 
-CPU times are taken from the run folders of the CI run at commit 7c7715c, with eight runs going at once on 8 cores. The whole of `.ci/run` took 29.9 minutes of wall time, set-up included, and 205 CPU-minutes, and the CI run named under Results took 29.8 minutes and 208 CPU-minutes. An earlier run of the same benches in the work tree took 45 minutes and 320 CPU-minutes, so the machine's speed varies by half as much again and the 30-minute aim is met without margin.
+CPU times are taken from the run folders of the CI run at commit 7c7715c, with eight runs going at once on 8 cores. The whole of `.ci/run` took 29.9 minutes of wall time, set-up included, and 205 CPU-minutes, the CI run at commit ef23ec9 took 29.8 minutes and 208 CPU-minutes, and the CI run named under Results took 31.1 minutes and 217 CPU-minutes. An earlier run of the same benches in the work tree took 45 minutes and 320 CPU-minutes, so the machine's speed varies by half as much again. The 30-minute aim is met by some runs and missed by others, the last by about a minute.
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
