@@ -58,9 +58,9 @@ catestn atestn 0 10p
 
 xbias ibias vrefp vrefn vbn vcn vcp vbp vbl vrep vcmx vcmr vdd 0 legrim_bias
 xclkgen clk en p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 legrim_clkgen
-xint1 inp inn o1p o1m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db
+xint1 inp inn o1p o1m sum1p sum1m sum1p sum1m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db
 + dout doutb rst cal trim0 trim1 trim2 trim3 trim4 trim5 atestp atestn vdd 0 legrim_int1
-xint2 o1p o1m o2p o2m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db
+xint2 o1p o1m o2p o2m sum2p sum2m sum2p sum2m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db
 + dout doutb rst vdd 0 legrim_int2
 
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13

@@ -1,8 +1,8 @@
-.subckt legrim_int2 inp inn outp outm vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep
+.subckt legrim_int2 inp inn outp outm sump sumn ota_inp ota_inm vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep
 + p1 p1b p1d p1db p2 p2b p2d p2db dout doutb rst vdd vss
 
 * amplifier
-xota sump sumn outp outm cmfb1 cmfb2 p1 p1b p2 p2b vbn vcn vcp vbp vbl vrep vcmr vdd vss legrim_ota2
+xota ota_inp ota_inm outp outm cmfb1 cmfb2 p1 p1b p2 p2b vbn vcn vcp vbp vbl vrep vcmr vdd vss legrim_ota2
 
 * decode
 * static, so minimum size

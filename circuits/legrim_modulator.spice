@@ -7,10 +7,10 @@ xbias ibias vrefp vrefn vbn vcn vcp vbp vbl vrep vcmx vcmr vdd vss legrim_bias
 xclkgen clk en p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss legrim_clkgen
 
 * loop
-xint1 inp inn o1p o1m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep
+xint1 inp inn o1p o1m sum1p sum1m sum1p sum1m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep
 + p1 p1b p1d p1db p2 p2b p2d p2db dout doutb rst cal
 + trim0 trim1 trim2 trim3 trim4 trim5 atestp atestn vdd vss legrim_int1
-xint2 o1p o1m o2p o2m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep
+xint2 o1p o1m o2p o2m sum2p sum2m sum2p sum2m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep
 + p1 p1b p1d p1db p2 p2b p2d p2db dout doutb rst vdd vss legrim_int2
 xcomparator o2p o2m strobe dout doutb vdd vss legrim_comparator
 

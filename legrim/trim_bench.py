@@ -85,7 +85,7 @@ catestn atestn 0 10p
 
 xbias ibias vrefp vrefn vbn vcn vcp vbp vbl vrep vcmx vcmr vdd 0 legrim_bias
 xclkgen clk en p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 legrim_clkgen
-xint1 inp inn o1p o1m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db
+xint1 inp inn o1p o1m sum1p sum1m sum1p sum1m vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep p1 p1b p1d p1db p2 p2b p2d p2db
 + dout doutb rst cal trim0 trim1 trim2 trim3 trim4 trim5 atestp atestn vdd 0 legrim_int1
 
 * second integrator's input network as the load
@@ -114,14 +114,14 @@ cload_o1p o1p 0 20f
 cload_o1m o1m 0 20f
 
 .control
-save v(atestp) v(atestn) v(vcmx) v(xint1.sump) v(xint1.sumn) v({ota}.tail) @m.{ota}.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+save v(atestp) v(atestn) v(vcmx) v(sum1p) v(sum1m) v({ota}.tail) @m.{ota}.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 tran {max_step} {stop} uic
 meas tran first_p find v(atestp) at={read1}
 meas tran first_m find v(atestn) at={read1}
 meas tran second_p find v(atestp) at={read2}
 meas tran second_m find v(atestn) at={read2}
-meas tran window_sump find v(xint1.sump) at={reset_release}
-meas tran window_sumn find v(xint1.sumn) at={reset_release}
+meas tran window_sump find v(sum1p) at={reset_release}
+meas tran window_sumn find v(sum1m) at={reset_release}
 meas tran window_vcmx find v(vcmx) at={reset_release}
 meas tran window_tail find v({ota}.tail) at={reset_release}
 meas tran window_vdsat find @m.{ota}.xtail.msky130_fd_pr__nfet_01v8[vdsat] at={reset_release}
