@@ -29,33 +29,50 @@ def read_wrdata(path, columns):
     return time, [data[:, 2 * k + 1] for k in range(columns)]
 
 
-def falling_edges(time, clock, threshold):
-    """Times at which the clock falls through the threshold, by linear interpolation."""
-    above = clock > threshold
+def falling_edges(time, signal, threshold):
+    """Times at which a signal falls through the threshold, by linear interpolation."""
+    above = signal > threshold
     index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (clock[index] - threshold) / (clock[index] - clock[index + 1])
+    fraction = (signal[index] - threshold) / (signal[index] - signal[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def sample_bits(time, clock, dout, threshold):
-    """dout at each falling clock edge: 1 for a positive decision."""
+def release_time(time, reset, threshold):
+    """Time of the first fall of the reset input; the window is counted from it."""
+    if not np.any(reset > threshold):
+        raise BitstreamError("reset is never asserted, so the window has no start")
+    falls = falling_edges(time, reset, threshold)
+    if falls.size == 0:
+        raise BitstreamError("reset is never released")
+    return falls[0]
+
+
+def sample_bits(time, clock, dout, threshold, after=None):
+    """dout at each falling clock edge after `after`: 1 for a positive decision."""
     edges = falling_edges(time, clock, threshold)
-    return (np.interp(edges, time, dout) > threshold).astype(int)
+    if after is not None:
+        edges = edges[edges > after]
+    return (np.interp(edges, time, dout) > threshold).astype(int), edges
 
 
 def bitstream_mean(bits, settle=SETTLE_CYCLES, measured=MEASURED_CYCLES):
     """Mean of the +1/-1 bitstream over the measured cycles after the settling ones."""
     if len(bits) < settle + measured:
-        raise BitstreamError(f"{len(bits)} cycles, {settle + measured} needed")
+        raise BitstreamError(f"{len(bits)} cycles after the reset release, {settle + measured} needed")
     window = np.asarray(bits[settle:settle + measured])
     return float(np.mean(2 * window - 1))
 
 
 def measure(path, xin, vdd):
-    time, (clock, dout) = read_wrdata(path, 2)
-    bits = sample_bits(time, clock, dout, vdd / 2)
+    """Mean, its error, the host samples after the release and the reset samples in the window."""
+    time, (clock, dout, reset) = read_wrdata(path, 3)
+    threshold = vdd / 2
+    release = release_time(time, reset, threshold)
+    bits, edges = sample_bits(time, clock, dout, threshold, after=release)
     mean = bitstream_mean(bits)
-    return mean, abs(mean - xin), len(bits)
+    window = edges[SETTLE_CYCLES:SETTLE_CYCLES + MEASURED_CYCLES]
+    resets = int(np.count_nonzero(np.interp(window, time, reset) > threshold))
+    return mean, abs(mean - xin), len(falling_edges(time, clock, threshold)), resets
 
 
 def main():
@@ -63,11 +80,12 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR", ".")
         xin = float(os.environ["SIGNOFF_XIN"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        mean, error, cycles = measure(os.path.join(folder, "bitstream.txt"), xin, vdd)
+        mean, error, cycles, resets = measure(os.path.join(folder, "bitstream.txt"), xin, vdd)
     except (KeyError, ValueError, BitstreamError) as error:
         print(f"bitstream: {error}", file=sys.stderr)
         return 1
     print(f"cycles_simulated = {cycles}")
+    print(f"reset_cycles_in_window = {resets}")
     print(f"bitstream_mean = {mean:.6f}")
     print(f"mean_error = {error:.6f}")
     return 0

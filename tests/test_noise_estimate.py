@@ -44,13 +44,15 @@ def test_missing_temperature_fails(tmp_path, monkeypatch):
 def run_noise(directory, series):
     # the bench with the kit models at tt and 85 c, optionally with a kit resistor in series with one gate
     body = open(os.path.join(ROOT, "benches", "noise.sp")).read().split("\n", 1)[1]
+    for name in ("circuits/legrim_int1.spice", "benches/loads.spice"):
+        body = body.replace(f".include {name}", f".include {os.path.join(ROOT, name)}")
     if series:
-        gate = "cgatep testp gatep 1u"
+        gate = "cbreakp testp gatep 1"
         assert gate in body and ".control\n" in body
-        body = body.replace(gate, "cgatep testp seriesin 1u\nxseries seriesin gatep 0 sky130_fd_pr__res_high_po_0p69 l=21\n"
+        body = body.replace(gate, "cbreakp testp seriesin 1\nxseries seriesin gatep 0 sky130_fd_pr__res_high_po_0p69 l=21\n"
                                   "xcopy copyin 0 0 sky130_fd_pr__res_high_po_0p69 l=21\nvcopy copyin 0 1")
         body = body.replace(".control\n", ".control\nop\nlet resistance = 1 / abs(i(vcopy))\necho \"series_ohm = $&resistance\"\n", 1)
-    cells = "".join(f".include {os.path.join(ROOT, 'circuits', name)}\n" for name in ("legrim_ota1.spice", "legrim_bias.spice"))
+    cells = "".join(f".include {os.path.join(ROOT, 'circuits', name)}\n" for name in ("legrim_ota1.spice", "legrim_bias.spice", "legrim_trimdac.spice"))
     deck = f"* noise known answer\n.lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp {TEMP_C}\n.param vdd=1.8\n{cells}{body}"
     path = os.path.join(directory, "deck.sp")
     with open(path, "w") as handle:

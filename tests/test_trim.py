@@ -141,33 +141,30 @@ def test_bad_code_rejected():
         trim.trim_bits(1.0)
 
 
-LOG = """\
-first_p             =  1.262883e+00
-first_read = -1.4E-05
-second_read = -0.0057644
-window_cm_error = 1.2e-05
-window_tail_margin = 0.117
+ANSWER = """\
+ngspice 51 -> print last_time
+last_time = 9.4747061169e-06
+window_sump = 9.6961417617e-01
 """
 
 
-def test_bench_reads_parsed():
+def test_bench_values_parsed():
     from legrim import trim_bench
-    reads = trim_bench.parse_reads(LOG)
-    assert reads["first_read"] == pytest.approx(-1.4e-5)
-    assert trim.drift_from_reads(reads["first_read"], reads["second_read"]) == pytest.approx(-0.0057504)
+    assert trim_bench.parse_value("last_time", ANSWER) == pytest.approx(9.4747061169e-06)
+    assert trim_bench.parse_value("window_sump", ANSWER) == pytest.approx(0.96961417617)
 
 
 @pytest.mark.parametrize("broken", [
-    LOG.replace("second_read = -0.0057644\n", ""),
-    LOG.replace("-0.0057644", "nan"),
-    LOG.replace("-0.0057644", "-0.0057644 V"),
-    LOG + "first_read = 0.1\n",
+    ANSWER.replace("window_sump = 9.6961417617e-01\n", ""),
+    ANSWER.replace("9.6961417617e-01", "nan"),
+    ANSWER.replace("9.6961417617e-01", "9.6961417617e-01 V"),
+    ANSWER + "window_sump = 0.1\n",
     "",
 ])
-def test_bench_reads_broken_fail(broken):
+def test_bench_values_broken_fail(broken):
     from legrim import trim_bench
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.parse_reads(broken)
+        trim_bench.parse_value("window_sump", broken)
 
 
 def test_bench_header_override(tmp_path):
@@ -179,32 +176,32 @@ def test_bench_header_override(tmp_path):
     assert ".option seed=3" in text and ".param vddx=2" in text
 
 
-def test_bench_deck_sequence(tmp_path):
+def test_bench_slot_sequence():
     from legrim import trim_bench
-    bench = trim_bench.Bench(tmp_path, "* header", "netlist.spice", "xint1.xota")
-    deck = bench.deck(-7, 1.62, -40)
-    assert ".temp -40\n.param vdd=1.62" in deck
-    for k, bit in enumerate([1, 1, 1, 0, 0, 1]):
-        assert f"vtrim{k} trim{k}_source 0 {bit * 1.62:g}\n" in deck
-    between = trim_bench.SECOND_FREEZE - trim_bench.RESUME
-    assert between == trim.CAL_CYCLES
-    assert trim_bench.RESET_RELEASE - 3 >= 8
+    window = trim_bench.SECOND_FREEZE_CYCLE - (trim_bench.FIRST_FREEZE_CYCLE + 3)
+    assert window == trim.CAL_CYCLES
+    assert trim_bench.RELEASE_CYCLE == 8
+    first, second = trim_bench.slot_times(0), trim_bench.slot_times(1)
+    assert second["release"] - first["release"] == pytest.approx(trim_bench.SLOT * trim_bench.PERIOD)
+    assert first["release"] < first["first"] < first["second"] < second["release"]
+    deck = trim_bench.DECK.read_text()
+    assert "(hold + 44)*period + 40n}" in deck and "(hold + 9)*period + 40n}" in deck
+    assert "(hold + 8)*period}" in deck
 
 
-def test_case_netlist_renames_ota(tmp_path):
+def test_bench_deck_includes(tmp_path):
     from legrim import trim_bench
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt legrim_ota1 inp inm\nr1 inp inm 1k\n.ends legrim_ota1\n"
-                       ".subckt legrim_ota2 inp inm\n.ends legrim_ota2\n")
+    netlist.write_text(".subckt legrim_ota1 inp inm\n.ends legrim_ota1\n")
     case = tmp_path / "case.spice"
-    case.write_text(".subckt legrim_ota1 inp inm\n.ends legrim_ota1\n")
-    text = (tmp_path / trim_bench.netlist_for_case(netlist, case, tmp_path)).read_text()
-    assert ".subckt legrim_ota1_core inp inm" in text
-    assert ".ends legrim_ota1_core" in text
-    assert ".subckt legrim_ota2 inp inm" in text
-    netlist.write_text(".subckt legrim_ota2 inp inm\n.ends\n")
-    with pytest.raises(trim_bench.BenchError):
-        trim_bench.netlist_for_case(netlist, case, tmp_path)
+    case.write_text(".param gate_offset=3m\n")
+    deck = trim_bench.compose("* header", netlist, -40, 1.62, 1.98, 1, case)
+    assert ".temp -40" in deck and "vdd_start=1.62 vdd_step=1.98 step_slot=1" in deck
+    assert f".include {trim_bench.INTEGRATOR}" in deck
+    assert deck.index("gate_offset=0") < deck.index(f".include {case}")
+    netlist.write_text(".SUBCKT legrim_int1 inp inn\n.ends legrim_int1\n")
+    deck = trim_bench.compose("* header", netlist, 27, 1.8, 1.8, 1000)
+    assert str(trim_bench.INTEGRATOR) not in deck
 
 
 def test_bench_without_signoff_fails(monkeypatch, capsys):
