@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup bitstream test pytest signoff sim clean
+.PHONY: setup bitstream test pytest signoff sim spectrum clean
 
 setup: build/.setup
 
@@ -37,6 +37,10 @@ signoff: setup
 # one bench at one corner while designing: make sim BENCH=ota1_ac CORNER=slow_cold
 sim: setup
 	$(SIGNOFF) sim signoff/legrim.toml $(BENCH) --corner $(CORNER)
+
+# transistor loop's spectrum at reltol 1e-4, hours on one core; the result is recorded in doc/spectrum.rst
+spectrum: setup
+	$(SIGNOFF) sim sweeps/legrim_sweeps.toml spectrum --corner tt 2>&1 | tee build/spectrum.log
 
 clean:
 	rm -rf build

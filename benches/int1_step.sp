@@ -65,7 +65,7 @@ xint2 o1p o1m o2p o2m sum2p sum2m sum2p sum2m vrefp vrefn vcmx vcmr vbn vcn vcp 
 
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
 .control
-save v(o1p) v(o1m) v(p2)
+save v(o1p) v(o1m) v(p2) v(inp) v(inn) v(vrefp) v(vrefn)
 tran 1n 10u uic
 let od = v(o1p) - v(o1m)
 meas tran p2start when v(p2)=0.8 rise=1 td=9.48u
@@ -73,16 +73,32 @@ meas tran p2end when v(p2)=0.8 fall=1 td=9.48u
 meas tran before find od at=9.6u
 let t180 = p2start + 180e-9
 let tlast = p2end - 1e-9
+let tsample = p2start - 10e-9
 meas tran at180 find od at=$&t180
 meas tran atend find od at=$&tlast
 meas tran held find od at=9.97u
+meas tran input_p find v(inp) at=$&tsample
+meas tran input_n find v(inn) at=$&tsample
+meas tran reference_p find v(vrefp) at=$&t180
+meas tran reference_n find v(vrefn) at=$&t180
+
+* ideal charge transfer: a1 times the sampled input against the reference that dout low selects
+let ideal = 0.4 * ((input_p - input_n) + (reference_p - reference_n))
 let step = atend - before
-let settle = abs(at180 - atend) / abs(step)
-let held_error = abs(held - atend) / abs(step)
+let step180 = at180 - before
+let step_error = abs(step180 - ideal) / abs(ideal)
+let static_error = abs(step - ideal) / abs(ideal)
+let dynamic_error = abs(step180 - step) / abs(ideal)
+let held_error = abs(held - atend) / abs(ideal)
 let phase = p2end - p2start
+let cycles = 10e-6 / 390.625e-9
 echo "step_v = $&step"
-echo "settle_error_180ns = $&settle"
+echo "ideal_step_v = $&ideal"
+echo "step_error_180ns = $&step_error"
+echo "static_error = $&static_error"
+echo "dynamic_error_180ns = $&dynamic_error"
 echo "held_error = $&held_error"
 echo "phase2_ns = $&phase"
+echo "cycles_simulated = $&cycles"
 .endc
 .end

@@ -94,6 +94,8 @@ let refn_mw = abs(avg_refn)*1e3
 let bias_mw = avg_bias*1e3
 let power_mw = vdd_mw + refp_mw + refn_mw + bias_mw
 
+let cycles = tstop / period
+echo "cycles_simulated = $&cycles"
 echo "vdd_mw = $&vdd_mw"
 echo "refp_mw = $&refp_mw"
 echo "refn_mw = $&refn_mw"

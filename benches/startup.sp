@@ -131,6 +131,8 @@ let out2_error_p2_mv = error2[last_p2]*1e3
 let stage1_to_replica_mv = (level1[last_p2] - final_replica)*1e3
 let stage2_to_replica_mv = (level2[last_p2] - final_replica)*1e3
 
+let simulated = tstop / period
+echo "cycles_simulated = $&simulated"
 echo "settle_cycles = $&settled"
 echo "out1_error_p1_mv = $&out1_error_p1_mv"
 echo "out1_error_p2_mv = $&out1_error_p2_mv"
