@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup bitstream test pytest signoff sim spectrum clean
+.PHONY: setup bitstream test pytest signoff sim spectrum crossings clean
 
 setup: build/.setup
 
@@ -41,6 +41,17 @@ sim: setup
 # transistor loop's spectrum at reltol 1e-4, hours on one core; the result is recorded in doc/spectrum.rst
 spectrum: setup
 	$(SIGNOFF) sim sweeps/legrim_sweeps.toml spectrum --corner tt 2>&1 | tee build/spectrum.log
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+# a bench's runs share its folder under build/signoff, so one bench never runs twice at once
+CROSSING_BENCHES := ota1_ac ota2_ac comparator_tran clkgen_tran startup int1_step trim_cal_sweep
+CROSSING_CORNERS := slow_cold fast_hot_low_supply fast_cold_high_supply slow_low_passives fast_high_passives
+crossings: setup
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do echo $$bench; done | xargs -P 4 -I BENCH sh -c \
+	  'for corner in $(CROSSING_CORNERS); do $(SIGNOFF) sim sweeps/legrim_sweeps.toml BENCH --corner $$corner \
+	   > build/crossings/BENCH.$$corner.log 2>&1; echo "BENCH $$corner exit $$?"; done'
+	@grep -h -E "^[a-z0-9_]+ [a-z_]+: |^row " build/crossings/*.log
 
 clean:
 	rm -rf build

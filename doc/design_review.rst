@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it. A second reading of the plan added two cases (13 and 14). No requirement was eased for any of them. The last column names the test or run that covers the fix, or says that it is pending and on which part it waits. Pending items are also listed in ``signoff/pending``.
+The plan was reviewed against the specification before design work, by working concrete cases through it. A second reading of the plan added two cases (13 and 14), and a review of the changes made after the first build added four more (15 to 18). No requirement was eased for any of them. The last column names the test or run that covers the fix, or says that it is pending and on which part it waits. Pending items are also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work, by working c
      - Input devices sized for flicker noise put about 2 pF on each summing node, so β falls to 0.56 and the slew current must also charge the Ahuja capacitor.
      - serious
      - Cp budgeted at 2 pF, a loop unity-gain target of 25 MHz at slow_hot, stage 1 at 2 × 50 µA, and Cc counted in the slew budget.
-     - ota1_ac prints β and the loop's unity-gain frequency at every corner. ``int1_step`` runs the 0.48 V step transient at tt, and its row compares the output 180 ns into phase 2 with the output 1 ns before the phase ends, so it shows that the step has stopped moving rather than its error against the ideal step. The slow_hot run of the review is pending with the corners.
+     - ota1_ac prints β and the loop's unity-gain frequency at every corner. ``int1_step`` runs the 0.48 V step transient at tt and slow_hot, and its row compares the output 180 ns into phase 2 with the ideal charge transfer, a1 times the sampled input against the reference that dout selects. It also prints the static part (the output at the end of the phase against the ideal) and the dynamic part (180 ns against the end of the phase).
    * - 8
      - In phase 1 and frozen, Cs1 is off the summing node and β is 1.3 times its phase-2 value, so a design with 60° in phase 2 has about 55° in phase 1.
      - serious
@@ -81,4 +81,24 @@ The plan was reviewed against the specification before design work, by working c
      - The phase-margin benches build the integrator's load from schematic capacitors, so the extracted array wiring and atest routing of legrim_int1 (about 0.2 pF an output, 14% of the frozen load) are missing, and 55.5° on the bench is about 52° in silicon.
      - serious
      - Once legrim_int1 is drawn, the three ota1_ac networks are built from the extracted legrim_int1 with the loop broken at the legrim_ota1 cell boundary.
-     - Pending: the drawn core.
+     - ota1_ac, ota2_ac and noise instantiate legrim_int1 and legrim_int2 and break the loop between their ports ota_inp/ota_inm and the summing nodes, so the same decks simulate the extracted legrim_int1 once it is drawn. The extracted run is pending with the drawn core.
+   * - 15
+     - In every network the summing node reaches the outputs only through capacitors, so a bench that breaks only the AC loop leaves the differential output at A0 times the offset, and 0.2 mV of offset rails an output.
+     - serious
+     - A DC-only path (a 1e15 H inductor from a bench source) holds each summing node at vcmx less a hundredth of the differential output.
+     - ota1_ac and ota2_ac print the differential output and every stack device's Vds - Vdsat at the phase-2 operating point. The runs on the extracted core and on a mismatch seed are pending with the drawn core.
+   * - 16
+     - Driven through legrim_ctrl, a read is 123 cycles and temperature cannot change inside a transient, so a trim sample is about 1450 cycles and the 18 samples about 420 CPU-minutes.
+     - serious
+     - The trim bench drives the first integrator's pins directly: one transient at 27 °C holds the whole search, each read in a 47-cycle slot (8 reset cycles, release, one cycle, a 3-cycle freeze, 32 cycles, a 3-cycle freeze), and one transient at each of -40 and 85 °C steps the supply from 1.62 to 1.98 V between its two reads. The trim code is set between reads in ngspice's pipe mode.
+     - The trim bench prints ``cycles_simulated`` for each sample, and the README's CPU table gives the cycles and CPU of each bench in the CI run.
+   * - 17
+     - legrim_int2 closed OTA2's loop inside the subcircuit, so ota2_ac would have stayed a hand-built copy of its network.
+     - minor
+     - legrim_int2 has ota_inp/ota_inm ports too, joined in legrim_modulator, and ota2_ac instantiates legrim_int2 with legrim_comparator as its load.
+     - ota2_ac at tt before and after the change: phase margin 73.0° on the hand-built network and 72.3° on legrim_int2 (phase-1 network), gain 76.3 and 76.4 dB.
+   * - 18
+     - With a power-up reset of 32 cycles or more, cycles 32 and 33 of a window counted from power-up are reset cycles, which add 1.2% of full scale to the error at x = +0.5.
+     - minor
+     - The 32 settling cycles are counted from the release of rst, whatever drives it.
+     - The bitstream post script finds the release in the logged rst and prints ``reset_cycles_in_window``, which the row ``bitstream_window_reset`` holds at zero at every corner. The model's matching window waits for the model.
