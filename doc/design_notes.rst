@@ -63,3 +63,38 @@ Trim bench oversubscribing the machine
 Drift reads in ngspice measures
    ngspice rejects v(a,b) inside meas, so each read is taken as two find measures. A parameter named sgn clashes with the built-in function.
 
+
+Layout of the first integrator
+------------------------------
+
+The entries below come from DRC and LVS runs of each drawn cell through scratch configurations of kind analog (``signoff run ... --only drc,lvs`` and ``signoff extract``) while the cells were drawn.
+
+Dummy fingers counted as devices
+   LVS found one NMOS too many in legrim_ota1. A dummy finger with source and drain on the tail but its gate on vss is not a shorted dummy. Every dummy now has its gate, source and drain on one net, which netgen drops.
+
+Contact cuts off grid
+   The KLayout deck reported ct.1_a, ct.2 and licon.2. Cut centres that fell between 5 nm grid points were rounded edge by edge into 0.165 and 0.175 µm cuts. Centres are snapped before a cut is drawn.
+
+Via on a narrow gate bar
+   A via1 on a 0.29 µm poly strap had 0.07 µm of enclosure on both axes (via.4a, via.5a). Gate bars are 0.32 µm wide, with the vias at the mcon positions.
+
+Poly contact next to p diffusion
+   Magic reported licon.9 and psdm.5a, because poly contacts were 0.21 µm from p diffusion where 0.235 µm is needed. The gate bar was moved 25 nm.
+
+Diffusion far from a tap
+   Magic reported LU.2 and LU.3 in the 72 µm input-pair row, where diffusion was more than 15 µm from a tap. Tap strips are placed between rows wherever a diffusion would be further than about 12 µm from one.
+
+CMFB nodes coupled to each other
+   cmfb1 and cmfb2 ran on adjacent met3 spines with met4 bridges 1 µm apart and coupled 22 fF. They now leave from opposite ends of the channel, with the bridges 5 µm apart.
+
+Metal over the MIM plates counted as wiring
+   Magic took met4 over capm as met4-to-met3 overlap and gave 86 fF of top-to-bottom wiring per four Cs1 units (4.3%), although capm shields it in silicon. Met4 now covers only a strip along each unit's tab edge, which leaves 11.6 fF (0.6%).
+
+Trim bridge coupled to bit nodes
+   The bridge units' bottom plates (Cs1's top plates) coupled 3 to 4 fF to bit nodes, against a 1.25 fF step, which is a direct DNL error. The bridge units moved to the dummy ring's corners with their own met2 exits, and no coupling is left.
+
+Side-to-side coupling in the trim array
+   A checkerboard of the two sides coupled xp to xn by 29 fF, and a vss shield only moved it onto vss. Each row of the array now holds one side, which leaves 8 fF.
+
+Bus coupling in the main array
+   Buses and trunks side by side coupled botp to outp by 23.8 fF. A 2 µm bus pitch and trunk gap gives 10.5 fF. Shields between them made sump 20 fF heavier than sumn and were removed.

@@ -71,7 +71,8 @@ def rise(cycle):
 def slot_times(slot):
     start = HOLD + slot * SLOT
     return {
-        "release": rise(start + RELEASE_CYCLE) + 2e-9,
+        # the window's start is read just before the release, ahead of the phase edges' kick
+        "release": rise(start + RELEASE_CYCLE) - 5e-9,
         "first": rise(start + FIRST_FREEZE_CYCLE) + FREEZE_DELAY + READ_WAIT,
         "second": rise(start + SECOND_FREEZE_CYCLE) + FREEZE_DELAY + READ_WAIT,
     }
