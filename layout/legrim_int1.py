@@ -6,6 +6,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import arrays  # noqa: E402
 import ota1  # noqa: E402
+import switches  # noqa: E402
 
 NAME = "legrim_int1"
 PORTS = ["inp", "inn", "outp", "outm", "sump", "sumn", "ota_inp", "ota_inm", "vrefp", "vrefn",
@@ -25,9 +26,21 @@ SPACE = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.4, "met5": 1.6}
 WIDTH = {"met3": 1.0, "met4": 1.0, "met5": 1.6}
 
 # floorplan gaps
-ARRAY_GAP = 12.0        # between the capacitor arrays and the resistors
-OTA_GAP = 30.0          # under the amplifier, for the routes that leave the arrays upwards
+ARRAY_GAP = 12.0        # between the two capacitor arrays
+ROWS_ABOVE = 1.2        # top channel level to the switch rows
+CHANNEL_PITCH = 2.0     # via4 pads of the met5 trunks need the room
+CHANNEL_WIDTH = 0.6
+RES_LEFT = 22.0         # array's left edge to the atest resistors
+TRIM_ROWS_GAP = 1.5     # innermost trim trunk to the trim rows' ring
+OTA_GAP = 4.0           # switch rows to the amplifier, where the outputs turn in
 BELOW = 4.0             # route under both arrays
+
+# amplifier spines tapped on met5, at these heights in the amplifier, 3.2 um apart or more
+OTA_TAPS = {"vcn": 55.9, "p2": 60.5, "p1": 64.5, "vrep": 68.0, "vbp": 71.5, "vcmr": 75.0,
+            "vbl": 78.5, "p2b": 82.0, "p1b": 85.5, "vcp": 95.2}
+# nets that climb from the switch rows' pin lines to the amplifier, outside the main array
+CLIMBERS = ["vcmr", "p1", "p1b", "p2", "p2b"]
+CLIMB_PITCH = 1.0
 
 
 def nm(value):
@@ -51,6 +64,9 @@ def stack(cell, x, y, lower, upper):
     for level in range(METALS.index(lower), METALS.index(upper)):
         cut = CUT_ABOVE[METALS[level]]
         size, below, above = CUT[cut]
+        # a via3 with no via4 above it keeps to the width of a pin line
+        if cut == "via3" and upper == "met4":
+            above = 0.38
         rect(cell, METALS[level], x - below / 2, y - below / 2, x + below / 2, y + below / 2)
         rect(cell, METALS[level + 1], x - above / 2, y - above / 2, x + above / 2, y + above / 2)
         rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -165,6 +181,10 @@ def origin_for(cell, left, bottom):
     return round((left - box.left) / 0.005) * 0.005, round((bottom - box.bottom) / 0.005) * 0.005
 
 
+def snap5(value):
+    return round(value / 0.005) * 0.005
+
+
 def build(layout):
     top = layout.create_cell(NAME)
 
@@ -175,36 +195,197 @@ def build(layout):
                                              arrays.TRIM_CORNERS)
     res_cell = arrays.atest_resistors(layout)
     ota_cell = ota1.draw_ota(layout)
+    rows = switches.int1_rows(layout)
+    trim_rows = switches.trimdac_rows(layout)
 
-    # floorplan: capacitor arrays in a row, the amplifier centred above the main array
-    x, y = origin_for(caps_cell, 0.0, 0.0)
-    caps = Placed(top, caps_cell, x, y, caps_pins)
-    caps_box = caps_cell.dbbox().moved(x, y)
-    x, y = origin_for(trim_cell, caps_box.right + ARRAY_GAP, 0.0)
-    trim = Placed(top, trim_cell, x, y, trim_pins)
-    trim_box = trim_cell.dbbox().moved(x, y)
-    x, y = origin_for(res_cell, trim_box.right + ARRAY_GAP, 0.0)
-    res = Placed(top, res_cell, x, y)
+    # floorplan: both arrays top-aligned in a row, each with its switch rows above it on one
+    # line grid, the amplifier above the main switch rows on the array's axis
+    caps = Placed(top, caps_cell, 0.0, 0.0, caps_pins)
+    caps_box = caps_cell.dbbox()
+    caps_ring = shape_under_pin(caps, "vss")
+    axis = snap5((caps_ring.left + caps_ring.right) / 2)
+    trim_box = trim_cell.dbbox()
+    tx = snap5(caps_box.right + ARRAY_GAP - trim_box.left)
+    trim = Placed(top, trim_cell, tx, 0.0, trim_pins)
+    trim_box = trim_box.moved(tx, 0.0)
+    trim_ring = shape_under_pin(trim, "vss")
+
+    # the array nets cross under the switch rows in a channel of three levels
+    channel = [snap5(caps_box.top + 0.85 + CHANNEL_PITCH * k) for k in range(3)]
+    level = {"botp": 0, "botn": 0, "sump": 1, "sumn": 1, "topn": 2, "topp": 2}
+    rows_y = snap5(channel[-1] + ROWS_ABOVE)
+    ring_n, ring_p = rows.rings
+    # the switch stack's centre, where its mirrored spines leave, sits on the array's axis
+    rows_x = snap5(axis - (rows.bottom_x["botp"] + rows.bottom_x["botn"]) / 2)
+    sw = Placed(top, rows.cell, rows_x, rows_y)
+    sw_box = rows.cell.dbbox().moved(rows_x, rows_y)
+    # the trim rows start right of the innermost trim trunk
+    bn0 = trim.pins["bn0"][1]
+    trim_rows_x = snap5(bn0[2] + TRIM_ROWS_GAP - trim_rows.rings[0][0])
+    tsw = Placed(top, trim_rows.cell, trim_rows_x, rows_y)
+    tsw_box = trim_rows.cell.dbbox().moved(trim_rows_x, rows_y)
+
     ota_box = ota_cell.dbbox()
-    x = round((caps_box.center().x - ota_box.center().x) / 0.005) * 0.005
-    y = round((caps_box.top + OTA_GAP - ota_box.bottom) / 0.005) * 0.005
-    ota = Placed(top, ota_cell, x, y)
-    ota_box = ota_box.moved(x, y)
+    ota_y = snap5(sw_box.top + OTA_GAP - ota_box.bottom)
+    ota = Placed(top, ota_cell, axis, ota_y)
+    ota_box = ota_box.moved(axis, ota_y)
 
-    def pin_point(placed, net, where="top"):
+    def line_y(net):
+        return rows_y + rows.pin_y[net]
+
+    def trim_line_y(net):
+        return rows_y + trim_rows.pin_y[net]
+
+    sw_left, sw_right = rows_x + rows.edges[0], rows_x + rows.edges[1]
+    tsw_left, tsw_right = trim_rows_x + trim_rows.edges[0], trim_rows_x + trim_rows.edges[1]
+
+    def trunk(placed, net):
         metal, (x0, y0, x1, y1) = placed.pins[net]
-        return metal, (x0 + x1) / 2, (y1 - 0.8 if where == "top" else y0 + 0.8)
+        return metal, (x0 + x1) / 2, x1 - x0, y1
 
-    # amplifier outputs to the Ci1 bottom plates, each on its own side
-    route_y = caps_box.top + OTA_GAP / 2
+    def line(x0, x1, y):
+        path(top, "met4", [(x0, y), (x1, y)], width=0.4)
+
+    # array trunks rise to the channel and meet the spines of the switch stack
+    for net, k in level.items():
+        metal, x, width, y_top = trunk(caps, net)
+        y = channel[k]
+        rect(top, metal, x - width / 2, y_top - 0.8, x + width / 2, y)
+        stack(top, x, y, "met4", "met5") if metal == "met5" else stack(top, x, y, "met3", "met4")
+        spine = rows_x + rows.bottom_x[net]
+        path(top, "met4", [(x, y), (spine, y)], width=CHANNEL_WIDTH)
+        rect(top, "met3", spine - 0.19, y, spine + 0.19, rows_y + rows.bottom_y)
+        stack(top, spine, y, "met3", "met4")
+    # the outputs reach the reset and atest switches on pin lines
     for net in ("outp", "outm"):
-        metal, px, py = pin_point(caps, net)
-        stack(top, px, py, metal, "met5")
-        _, ax, ay = ota.access(net, (px, ota_box.bottom))
-        stack(top, ax, ay, ota.labels[net][0], "met5")
-        path(top, "met5", [(px, py), (px, route_y), (ax, route_y), (ax, ay)])
+        metal, x, width, y_top = trunk(caps, net)
+        y = line_y(net)
+        rect(top, metal, x - width / 2, y_top - 0.8, x + width / 2, y)
+        stack(top, x, y, "met3", "met4")
+        line(x, sw_left if net in arrays.INT1_LEFT else sw_right, y)
+    for bit in range(5):
+        for net in ("bp%d" % bit, "bn%d" % bit):
+            metal, x, width, y_top = trunk(trim, net)
+            y = trim_line_y(net)
+            rect(top, metal, x - width / 2, y_top - 0.8, x + width / 2, y)
+            stack(top, x, y, "met3", "met4")
+            line(x, tsw_left, y)
 
-    # the bridge units' bottom plates are Cs1's top plates
+    # nets the two switch cells share run straight across
+    for net in switches.SHARED_SLOTS:
+        line(sw_right, tsw_left, line_y(net))
+
+    # bridge nodes: met5 over the trim rows to the trunks, xn above xp so they do not cross
+    right_edge = snap5(trim_box.right + 3.5)
+    for net in ("xp", "xn"):
+        metal, x, width, y_top = trunk(trim, net)
+        y = trim_line_y(net)
+        pad = right_edge - 0.8
+        line(tsw_right, pad, y)
+        stack(top, pad, y, "met4", "met5")
+        path(top, "met5", [(pad, y), (x, y), (x, y_top - 0.8)])
+
+    # left edge: ports and the nets that climb to the amplifier
+    placed_ports = {}
+    left_edge = snap5(caps_box.left - 2.0 - CLIMB_PITCH * len(CLIMBERS))
+    left_ports = ["inp", "inn", "vcmx", "vcmr", "vrefn", "vrefp", "cal", "rst", "dout", "doutb",
+                  "p1", "p1b", "p2", "p2b", "p1d", "p2d"]
+    for net in left_ports:
+        line(left_edge, sw_left, line_y(net))
+    for net in ("trim%d" % bit for bit in range(6)):
+        line(tsw_right, right_edge, trim_line_y(net))
+
+    # amplifier outputs: from the trunk's pin line on met5 to the amplifier's bottom plate
+    turn_y = snap5(sw_box.top + OTA_GAP / 2)
+    for net in ("outp", "outm"):
+        metal, x, width, y_top = trunk(caps, net)
+        y = line_y(net)
+        stack(top, x, y, "met4", "met5")
+        _, ax, ay = ota.access(net, (x, ota_box.bottom))
+        stack(top, ax, ay, ota.labels[net][0], "met5")
+        path(top, "met5", [(x, y), (x, turn_y), (ax, turn_y), (ax, ay)])
+
+    # amplifier biases and clocks: met5 from the spines to the left edge; the clocks and vcmr
+    # climb there on met3 from their pin lines
+    for net, local_y in sorted(OTA_TAPS.items(), key=lambda item: item[1]):
+        _, sx, sy = ota.labels[net]
+        _, ax, ay = ota.access(net, (sx, ota_y + local_y))
+        stack(top, ax, ay, ota.labels[net][0], "met5")
+        if net in CLIMBERS:
+            cx = snap5(caps_box.left - 1.5 - CLIMB_PITCH * CLIMBERS.index(net))
+            y = line_y(net)
+            stack(top, cx, y, "met3", "met4")
+            path(top, "met3", [(cx, y), (cx, ay)], width=0.4)
+            stack(top, cx, ay, "met3", "met5")
+            path(top, "met5", [(cx, ay), (ax, ay)])
+        else:
+            path(top, "met5", [(left_edge + 0.8, ay), (ax, ay)])
+            placed_ports[net] = ("met5", left_edge + 0.8, ay)
+
+    # atest resistors under the pin lines left of the switch rows: each head is met by its
+    # line, and the far heads leave on met4 to the left edge
+    res_box = res_cell.dbbox()
+    head = res_cell_label_y(layout, res_cell, "atestp_r")
+    rx = snap5(caps_box.left + RES_LEFT - res_box.left)
+    ry = snap5(line_y("atestp_r") + 0.5 - head)
+    res = Placed(top, res_cell, rx, ry)
+    for net in ("atestp_r", "atestn_r"):
+        _, hx, hy = res.labels[net]
+        y = line_y(net)
+        line(sw_left, hx, y)
+        stack(top, hx, y, "met1", "met4")
+    for k, net in enumerate(("atestp", "atestn")):
+        _, hx, hy = res.labels[net]
+        y = snap5(hy - 0.5 + k)
+        stack(top, hx, y, "met1", "met4")
+        line(left_edge, hx, y)
+        placed_ports[net] = ("met4", left_edge + 0.2, y)
+    ring_right = rx + res_box.right - 0.3
+    tie_y = snap5(line_y("atestn_r") + 4.0)
+    rect(top, "met1", ring_right - 0.3, tie_y - 0.3, sw_left + 0.7, tie_y + 0.3)
+
+    # vss: switch rings onto the array rings, the resistor ring down to the main array's ring,
+    # the two array rings along the bottom, the amplifier down the axis
+    for placed, rowcell, ring in ((sw, rows, caps_ring), (tsw, trim_rows, trim_ring)):
+        outer = rowcell.rings[0]
+        for fraction in (0.2, 0.5, 0.8):
+            x = snap5(placed.x + outer[0] + fraction * (outer[2] - outer[0]))
+            y_ring = ring.top - 0.75
+            rect(top, "met1", x - 0.2, y_ring, x + 0.2, placed.y + outer[1] + 0.2)
+            stack(top, x, y_ring, "met1", "met3")
+    y_strap = caps_ring.bottom + 0.75
+    trim_y = trim_ring.bottom + 0.75
+    for x in (caps_ring.left + 0.75, caps_ring.right - 0.75):
+        stack(top, x, y_strap, "met3", "met4")
+    stack(top, trim_ring.left + 0.75, trim_y, "met3", "met4")
+    path(top, "met4", [(left_edge, y_strap), (trim_ring.left + 0.75, y_strap), (trim_ring.left + 0.75, trim_y)])
+    placed_ports["vss"] = ("met4", left_edge + 0.2, y_strap)
+    _, ax, ay = ota.access("vss", (axis - 6.0, ota_box.bottom))
+    stack(top, ax, ay, ota.labels["vss"][0], "met5")
+    stack(top, ax, caps_ring.top - 0.75, "met3", "met5")
+    path(top, "met5", [(ax, ay), (ax, caps_ring.top - 0.75)])
+
+    # vdd: a met1 strap between the two switch rings, fed from the amplifier down the right side
+    strap_y = snap5(rows_y + ring_p[3] - 18.0)
+    rect(top, "met1", sw_right - 1.0, strap_y - 0.5, tsw_left + 1.0, strap_y + 0.5)
+    _, sx, _, _ = trunk(caps, "sumn")
+    _, ax, ay = ota.access("vdd", (ota_box.right, ota_y + 60.0))
+    stack(top, ax, ay, ota.labels["vdd"][0], "met5")
+    stack(top, sx, strap_y, "met1", "met5")
+    path(top, "met5", [(ax, ay), (sx, ay), (sx, strap_y)])
+    vdd_y = snap5(tsw_box.top + 3.0)
+    path(top, "met5", [(sx, vdd_y), (right_edge - 0.8, vdd_y)])
+    placed_ports["vdd"] = ("met5", right_edge - 1.0, vdd_y)
+
+    # the amplifier's gates on met5 pads above their spines, for the level above
+    for name, net in OTA_PORTS.items():
+        _, sx, sy = ota.labels[name]
+        _, ax, ay = ota.access(name, (sx, sy))
+        stack(top, ax, ay, ota.labels[name][0], "met5")
+        rect(top, "met5", ax - 1.05, ay - 1.05, ax + 1.05, ay + 1.05)
+        placed_ports[net] = ("met5", ax, ay)
+
+    # the trim bridge units' bottom plates are Cs1's top plates
     metal, px, py = pin_point(trim, "topp")
     stack(top, px, py, metal, "met5")
     _, (tx0, ty0, tx1, ty1) = caps.pins["topp"]
@@ -216,44 +397,35 @@ def build(layout):
     trunk_x = (tx0 + tx1) / 2
     path(top, "met5", [(px, py), (px, under), (trunk_x, under), (trunk_x, shape_under_pin(caps, "topn").bottom)])
 
-    # vss: the array rings and the resistors' tap ring on met4 along the bottom, the amplifier's
-    # ring down to the main array's ring on met5
-    _, (vx0, vy0, vx1, vy1) = caps.pins["vss"]
-    band = vx1 - vx0
-    caps_ring = shape_under_pin(caps, "vss")
-    trim_ring = shape_under_pin(trim, "vss")
-    y_strap = caps_ring.bottom + band / 2
-    trim_y = trim_ring.bottom + band / 2
-    stack(top, caps_ring.right - band / 2, y_strap, "met3", "met4")
-    stack(top, trim_ring.left + band / 2, trim_y, "met3", "met4")
-    path(top, "met4", [(caps_ring.right - band / 2, y_strap), (trim_ring.left + band / 2, y_strap),
-                       (trim_ring.left + band / 2, trim_y)])
-    _, rx, ry = res.labels["vss"]
-    stack(top, trim_ring.right - band / 2, trim_y, "met3", "met4")
-    stack(top, rx, ry, "met1", "met4")
-    path(top, "met4", [(trim_ring.right - band / 2, trim_y), (rx, trim_y), (rx, ry)])
-    _, ax, ay = ota.access("vss", (caps_box.center().x, ota_box.bottom))
-    stack(top, ax, ay, ota.labels["vss"][0], "met5")
-    stack(top, ax, caps_ring.top - band / 2, "met3", "met5")
-    path(top, "met5", [(ax, ay), (ax, caps_ring.top - band / 2)])
+    # ports with no device get a stub at the left edge
+    for k, net in enumerate(("p1db", "p2db")):
+        y = line_y("p2d") + 2.0 * (k + 1)
+        line(left_edge, left_edge + 2.0, y)
+        placed_ports[net] = ("met4", left_edge + 0.2, y)
 
-    # port labels in the top cell, on the children's metal
-    placed_ports = {}
+    # port labels in the top cell
+    for net in left_ports:
+        placed_ports[net] = ("met4", left_edge + 0.2, line_y(net))
+    for net in ("trim%d" % bit for bit in range(6)):
+        placed_ports[net] = ("met4", right_edge - 0.2, trim_line_y(net))
     for net in ("sump", "sumn", "outp", "outm"):
         metal, (x0, y0, x1, y1) = caps.pins[net]
         placed_ports[net] = (metal, (x0 + x1) / 2, (y0 + y1) / 2)
-    metal, (x0, y0, x1, y1) = caps.pins["vss"]
-    placed_ports["vss"] = (metal, (x0 + x1) / 2, (y0 + y1) / 2)
-    for net in ("atestp", "atestn"):
-        placed_ports[net] = res.labels[net]
-    for name, net in OTA_PORTS.items():
-        placed_ports[net] = ota.labels[name]
-    for net in OTA_BIASES + ["vdd"]:
-        placed_ports[net] = ota.labels[net]
+    for net in OTA_BIASES:
+        placed_ports.setdefault(net, ota.labels[net])
     for net, (metal, x, y) in placed_ports.items():
         arrays.label(top, metal, net, x, y)
     missing = [net for net in PORTS if net not in placed_ports]
     return top, missing
+
+
+def res_cell_label_y(layout, cell, net):
+    return labels_of(layout, cell)[net][2]
+
+
+def pin_point(placed, net, where="top"):
+    metal, (x0, y0, x1, y1) = placed.pins[net]
+    return metal, (x0 + x1) / 2, (y1 - 0.8 if where == "top" else y0 + 0.8)
 
 
 def shape_under_pin(placed, net):

@@ -54,13 +54,21 @@ def recipe_nets(recipe):
 
 
 class RowCell:
-    """islands in stacks, each stack with a spine channel either side, pins on met4 at the left edge"""
+    """islands in stacks, each stack with a spine channel either side, pins on met4 at the edges
+    or on met3 under the first stack"""
 
-    def __init__(self, layout, name, stacks, pins):
+    def __init__(self, layout, name, stacks, pins, slots=None, sides=None, order=None, bottom=None):
         self.layout = layout
         self.name = name
         self.stacks = stacks
         self.pins = pins
+        # line order from the bottom, and the edge that each pin leaves from ("left", "right" or "both")
+        self.slots = slots or {}
+        self.sides = sides or {}
+        # spines nearest their stack first; the rest follow by name
+        self.order = order or []
+        # pins whose spine in the first stack leaves through the bottom of the cell
+        self.bottom = bottom or set()
 
     def build(self):
         # a first pass on a scratch layout finds the nets of each channel
@@ -69,6 +77,13 @@ class RowCell:
         channels = self.draw(scratch, None)
         cell = self.draw(self.layout, channels)
         return cell
+
+    def spines(self, channels, index, side):
+        if channels is None:
+            return []
+        nets = channels.get((index, side), [])
+        rank = {net: k for k, net in enumerate(self.order)}
+        return sorted(nets, key=lambda net: (rank.get(net, len(rank)), net))
 
     def draw(self, layout, channels):
         cell = layout.create_cell(self.name)
@@ -96,12 +111,12 @@ class RowCell:
         spine_x = {}
         for index, width in enumerate(widths):
             left_channel = channel_width(index, "left")
-            for k, net in enumerate(sorted(channels.get((index, "left"), [])) if channels else []):
+            for k, net in enumerate(self.spines(channels, index, "left")[::-1]):
                 spine_x[(net, index, "left")] = snap(x + CHANNEL_MARGIN + k * SPINE_PITCH) / 1000
             x += left_channel
             stack_x.append(x)
             x += width
-            for k, net in enumerate(sorted(channels.get((index, "right"), [])) if channels else []):
+            for k, net in enumerate(self.spines(channels, index, "right")):
                 spine_x[(net, index, "right")] = snap(x + CHANNEL_MARGIN + k * SPINE_PITCH) / 1000
             x += channel_width(index, "right")
         total_width = x
@@ -180,23 +195,44 @@ class RowCell:
                 ys.append(ring_p[3] - 0.205)
                 via(canvas, spine_x[(net, index, side)], ring_p[3] - 0.205, "met1", "met3")
 
-        # met4 lines join the spines of a net and bring pins to the left edge
+        # met4 lines join the spines of a net and bring pins to the edges
         spine_nets = sorted({net for net, _, _ in spans if net not in ("vss", "vdd")})
+        # bottom pins: the first stack's spine runs out under the ring
+        self.bottom_x = {}
+        reach = ring_n[1] - 0.6
+        for net in self.bottom:
+            side = "left" if (net, 0, "left") in spans else "right"
+            spans[(net, 0, side)].append(reach)
+            self.bottom_x[net] = spine_x[(net, 0, side)]
+        self.bottom_y = reach
+        edge_pins = [net for net in self.pins if net not in self.bottom]
         lines = [net for net in spine_nets
-                 if net in self.pins or sum(1 for key in spans if key[0] == net) > 1]
+                 if net in edge_pins or sum(1 for key in spans if key[0] == net) > 1]
+        placed = [net for net in lines if net in self.slots]
+        free = iter(k for k in range(len(lines) + len(self.slots) + 1) if k not in self.slots.values()
+                    and k >= (max(self.slots.values()) + 1 if self.slots else 0))
+        slot = {net: self.slots[net] for net in placed}
+        for net in lines:
+            if net not in slot:
+                slot[net] = next(free)
         low = ring_n[1] + 1.0
         edge = ring_n[0] - 0.5
+        right_edge = ring_n[2] + 0.5
         pin_boxes = {}
-        for k, net in enumerate(lines):
-            y = snap(low + k * PIN_PITCH) / 1000
+        for net in lines:
+            y = snap(low + slot[net] * PIN_PITCH) / 1000
             keys = [key for key in spans if key[0] == net]
             xs = [spine_x[key] for key in keys]
-            start = edge if net in self.pins else min(xs)
-            wire(canvas, "met4", [(start, y), (max(xs), y)], width=0.4)
+            side = self.sides.get(net, "left") if net in edge_pins else None
+            start = edge if side in ("left", "both") else min(xs)
+            end = right_edge if side in ("right", "both") else max(xs)
+            wire(canvas, "met4", [(start, y), (end, y)], width=0.4)
             for key in keys:
                 via(canvas, spine_x[key], y, "met3", "met4")
                 spans[key].append(y)
-            if net in self.pins:
+            if side == "right":
+                pin_boxes[net] = (right_edge - 0.6, y - 0.2, right_edge + 0.2, y + 0.2)
+            elif side:
                 pin_boxes[net] = (edge - 0.2, y - 0.2, edge + 0.6, y + 0.2)
         for key, ys in spans.items():
             sx = spine_x[key]
@@ -207,9 +243,13 @@ class RowCell:
 
         for net, box in pin_boxes.items():
             canvas.pin("met4", net, *box)
+        for net, x in self.bottom_x.items():
+            canvas.pin("met3", net, x - 0.19, reach - 0.19, x + 0.19, reach + 0.6)
         canvas.pin("met1", "vss", ring_n[0] - 0.41, ring_n[1] + 0.41, ring_n[0], ring_n[1] + 1.41)
         canvas.pin("met1", "vdd", ring_p[0] - 0.41, ring_p[3] - 1.41, ring_p[0], ring_p[3] - 0.41)
         self.pin_y = {net: (box[1] + box[3]) / 2 for net, box in pin_boxes.items()}
+        self.edges = (edge, right_edge)
+        self.rings = (ring_n, ring_p)
         return cell
 
     def collect(self, canvas, rows, index, terminals):
@@ -237,14 +277,14 @@ def int1_stacks():
         "n": [
             (device(n, 11.25, 0.15, "inp", "samp", "botp"), device(n, 11.25, 0.15, "inn", "samp", "botn")),
             (device(n, 11.25, 0.15, "vrefn", "dn", "botp"), device(n, 11.25, 0.15, "vrefn", "up", "botn")),
-            (device(n, 11.25, 0.15, "vcmx", "p1", "topp"), device(n, 11.25, 0.15, "vcmx", "p1", "topn")),
-            (device(n, 11.25, 0.15, "sumn", "p2", "topp"), device(n, 11.25, 0.15, "sump", "p2", "topn")),
+            (device(n, 11.25, 0.15, "vcmx", "p1", "topn"), device(n, 11.25, 0.15, "vcmx", "p1", "topp")),
+            (device(n, 11.25, 0.15, "sump", "p2", "topn"), device(n, 11.25, 0.15, "sumn", "p2", "topp")),
         ],
         "p": [
             (device(p, 26.25, 0.35, "inp", "sampb", "botp"), device(p, 26.25, 0.35, "inn", "sampb", "botn")),
             (device(p, 26.25, 0.35, "vrefp", "upb", "botp"), device(p, 26.25, 0.35, "vrefp", "dnb", "botn")),
-            (device(p, 26.25, 0.35, "vcmx", "p1b", "topp"), device(p, 26.25, 0.35, "vcmx", "p1b", "topn")),
-            (device(p, 26.25, 0.35, "sumn", "p2b", "topp"), device(p, 26.25, 0.35, "sump", "p2b", "topn")),
+            (device(p, 26.25, 0.35, "vcmx", "p1b", "topn"), device(p, 26.25, 0.35, "vcmx", "p1b", "topp")),
+            (device(p, 26.25, 0.35, "sump", "p2b", "topn"), device(p, 26.25, 0.35, "sumn", "p2b", "topp")),
         ],
     }
     reset = {
@@ -329,12 +369,42 @@ TRIMDAC_PINS = (["trim%d" % bit for bit in range(6)] + ["bp%d" % bit for bit in 
                 ["xp", "xn", "p1", "p1b", "p2", "p2b", "vrefp", "vrefn", "vcmr", "vdd", "vss"])
 
 
+# Pin lines share one grid in both cells, so that the nets they share run straight across.
+# The array nets come first and the clocks last, away from the summing nodes.
+SHARED_SLOTS = {"vcmr": 10, "vrefn": 11, "vrefp": 12, "p1": 21, "p1b": 22, "p2": 23, "p2b": 24}
+INT1_SLOTS = dict(SHARED_SLOTS, botp=0, botn=1, outp=2, outm=3, sump=4, sumn=5, vcmx=9, inp=13,
+                  inn=14, atestp_r=15, atestn_r=16, cal=17, rst=18, dout=19, doutb=20, p1d=25, p2d=26)
+INT1_SIDES = dict({net: "both" for net in SHARED_SLOTS}, outm="right")
+# the array nets leave the switch stack downwards, mirrored about its centre
+INT1_BOTTOM = {"botp", "botn", "sump", "sumn", "topp", "topn"}
+# quiet nets flank the summing nodes, and the clocks keep to the far side of each channel
+INT1_ORDER = ["botp", "botn", "sump", "sumn", "topn", "topp", "vcmx", "vcmr", "vrefp", "vrefn",
+              "inp", "inn", "outp", "outm", "atestp_r", "atestn_r"]
+# xp and xn keep 4 um apart for their via4 pads at the right edge
+TRIMDAC_SLOTS = dict(SHARED_SLOTS, **{"bn%d" % bit: bit for bit in range(5)},
+                     **{"bp%d" % bit: 5 + bit for bit in range(5)},
+                     **{"trim%d" % bit: 13 + bit for bit in range(6)}, xp=27, xn=31)
+TRIMDAC_SIDES = dict({"trim%d" % bit: "right" for bit in range(6)}, xp="right", xn="right")
+
+
+def int1_rows(layout, name="legrim_int1_switches"):
+    rows = RowCell(layout, name, int1_stacks(), INT1_PINS, INT1_SLOTS, INT1_SIDES, INT1_ORDER, INT1_BOTTOM)
+    rows.cell = rows.build()
+    return rows
+
+
+def trimdac_rows(layout, name="legrim_trimdac_switches"):
+    rows = RowCell(layout, name, trimdac_stacks(), TRIMDAC_PINS, TRIMDAC_SLOTS, TRIMDAC_SIDES)
+    rows.cell = rows.build()
+    return rows
+
+
 def draw_int1_rows(layout, name="legrim_int1_switches"):
-    return RowCell(layout, name, int1_stacks(), INT1_PINS).build()
+    return int1_rows(layout, name).cell
 
 
 def draw_trimdac_rows(layout, name="legrim_trimdac_switches"):
-    return RowCell(layout, name, trimdac_stacks(), TRIMDAC_PINS).build()
+    return trimdac_rows(layout, name).cell
 
 
 def main():
