@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup bitstream test pytest signoff sim spectrum crossings clean
+.PHONY: setup layout bitstream test pytest signoff sim spectrum crossings clean
 
 setup: build/.setup
 
@@ -15,15 +15,26 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
+# drawn first integrator, and its schematic in one file with its children for LVS
+layout: build/gds/legrim_int1.gds build/schematic/legrim_int1.spice
+
+build/gds/legrim_int1.gds: $(wildcard layout/*.py)
+	mkdir -p build/gds
+	$(PYTHON) layout/legrim_int1.py
+
+build/schematic/legrim_int1.spice: circuits/legrim_int1.spice circuits/legrim_ota1.spice circuits/legrim_trimdac.spice
+	mkdir -p build/schematic
+	cat $^ > $@
+
 bitstream: setup
 	$(SIGNOFF) sim signoff/legrim.toml bitstream --corner $(CORNER)
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config -j $(JOBS) 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  result=$${PIPESTATUS[0]}; \
@@ -35,7 +46,7 @@ signoff: setup
 	exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ota1_ac CORNER=slow_cold
-sim: setup
+sim: setup layout
 	$(SIGNOFF) sim signoff/legrim.toml $(BENCH) --corner $(CORNER)
 
 # transistor loop's spectrum at reltol 1e-4, hours on one core; the result is recorded in doc/spectrum.rst

@@ -101,32 +101,8 @@ let outdiff = v(outp) - v(outm)
 echo "output_offset_v = $&outdiff"
 let s1diff = v(xint2.xota.s1p) - v(xint2.xota.s1m)
 echo "stage1_offset_v = $&s1diff"
-let margin = abs(@m.xint2.xota.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint2.xota.xtail.msky130_fd_pr__nfet_01v8[vdsat])
-echo "headroom_tail_v = $&margin"
-let margin = abs(@m.xint2.xota.xinp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint2.xota.xinp.msky130_fd_pr__nfet_01v8[vdsat])
-echo "headroom_inp_v = $&margin"
-let margin = abs(@m.xint2.xota.xinm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint2.xota.xinm.msky130_fd_pr__nfet_01v8[vdsat])
-echo "headroom_inm_v = $&margin"
-let margin = abs(@m.xint2.xota.xncascp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint2.xota.xncascp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-echo "headroom_ncascp_v = $&margin"
-let margin = abs(@m.xint2.xota.xncascm.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint2.xota.xncascm.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-echo "headroom_ncascm_v = $&margin"
-let margin = abs(@m.xint2.xota.xpcascp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xota.xpcascp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "headroom_pcascp_v = $&margin"
-let margin = abs(@m.xint2.xota.xpcascm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xota.xpcascm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "headroom_pcascm_v = $&margin"
-let margin = abs(@m.xint2.xota.xloadp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xota.xloadp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "headroom_loadp_v = $&margin"
-let margin = abs(@m.xint2.xota.xloadm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xota.xloadm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "headroom_loadm_v = $&margin"
-let margin = abs(@m.xint2.xota.xdrivep.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xota.xdrivep.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "headroom_drivep_v = $&margin"
-let margin = abs(@m.xint2.xota.xdrivem.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xota.xdrivem.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "headroom_drivem_v = $&margin"
-let margin = abs(@m.xint2.xota.xsinkp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint2.xota.xsinkp.msky130_fd_pr__nfet_01v8[vdsat])
-echo "headroom_sinkp_v = $&margin"
-let margin = abs(@m.xint2.xota.xsinkm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint2.xota.xsinkm.msky130_fd_pr__nfet_01v8[vdsat])
-echo "headroom_sinkm_v = $&margin"
+* stack devices are found by their connections, as extraction renames them
+show m : vds vdsat
 
 * phase-2 network
 alterparam phase1_on = 0

@@ -122,16 +122,4 @@ xcin7 sump outm sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcin8 sump outm sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcin9 sump outm sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
-* wire loads, mim bottom plates at 10% of the mim value
-cw_botp botp vss 200f
-cw_botn botn vss 200f
-cw_outp outp vss 520f
-cw_outm outm vss 520f
-cw_topp topp vss 20f
-cw_topn topn vss 20f
-cw_sump sump vss 20f
-cw_sumn sumn vss 20f
-cw_atestp atestp_r vss 5f
-cw_atestn atestn_r vss 5f
-
 .ends legrim_int1

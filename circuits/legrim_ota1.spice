@@ -8,20 +8,20 @@ xinm cascm inm tail vss sky130_fd_pr__nfet_01v8 w=100 l=3 nf=10 ad=29 as=29 pd=2
 * cascodes and loads
 xncascp s1p vcn cascp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8  $ lvt keeps vcn low, 2 um fingers as its bias replica
 xncascm s1m vcn cascm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8  $ lvt keeps vcn low, 2 um fingers as its bias replica
-xpcascp s1p vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8  $ low vdsat for the fast_hot headroom
-xpcascm s1m vcp loadm vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8  $ low vdsat for the fast_hot headroom
+xpcascp s1p vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.75 nf=10 ad=34.8 as=34.8 pd=245.8 ps=245.8  $ 0.75 um gate for gm ro, wide for a low vdsat at fast_hot
+xpcascm s1m vcp loadm vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.75 nf=10 ad=34.8 as=34.8 pd=245.8 ps=245.8  $ 0.75 um gate for gm ro, wide for a low vdsat at fast_hot
 xloadp loadp cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8  $ short gate keeps the cmfb node light, wide for a low vdsat
 xloadm loadm cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8  $ short gate keeps the cmfb node light, wide for a low vdsat
 
 * second stages
-xdrivep outp s1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ 0.3 v overdrive at 80 ua leaves the pmos stack room at fast_hot, 1 um fingers as its replica
-xdrivem outm s1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ 0.3 v overdrive at 80 ua leaves the pmos stack room at fast_hot, 1 um fingers as its replica
-xsinkp outp cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ 2 um fingers as its bias replica
-xsinkm outm cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ 2 um fingers as its bias replica
+xdrivep outp s1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92  $ 120 ua at the replica density, gm for the phase margin, 1 um fingers as its replica
+xdrivem outm s1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92  $ 120 ua at the replica density, gm for the phase margin, 1 um fingers as its replica
+xsinkp outp cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92  $ 24 times the vbl diode, 2 um fingers as its bias replica
+xsinkm outm cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92  $ 24 times the vbl diode, 2 um fingers as its bias replica
 
 * ahuja compensation
-xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2  $ sets the unity-gain frequency with the input pair gm
-xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2  $ sets the unity-gain frequency with the input pair gm
+xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=36.59 l=36.59  $ 2.7 pf, sets the unity-gain frequency with the input pair gm
+xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=36.59 l=36.59  $ 2.7 pf, sets the unity-gain frequency with the input pair gm
 
 * stage 1 cmfb
 * the load gates are kept small so that the refresh capacitors correct about a fifth of the error each cycle
@@ -48,10 +48,10 @@ xrb1mn bottom1m p2 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1
 xrb1mp bottom1m p2b vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * stage 2 cmfb
-xsense2p outp cmfb2 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51  $ a quarter of the sink gate capacitance
-xsense2m outm cmfb2 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xrefresh2p top2p bottom2p sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51  $ equal to the sense capacitor
-xrefresh2m top2m bottom2m sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xsense2p outp cmfb2 sky130_fd_pr__cap_mim_m3_1 w=10.46 l=10.46  $ 225 ff, keeps the sense ratio with the wider sinks
+xsense2m outm cmfb2 sky130_fd_pr__cap_mim_m3_1 w=10.46 l=10.46
+xrefresh2p top2p bottom2p sky130_fd_pr__cap_mim_m3_1 w=10.46 l=10.46  $ equal to the sense capacitor
+xrefresh2m top2m bottom2m sky130_fd_pr__cap_mim_m3_1 w=10.46 l=10.46
 xst2pn top2p p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xst2pp top2p p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsb2pn bottom2p p1 cmfb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -68,20 +68,5 @@ xrt2mn top2m p2 vcmr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122
 xrt2mp top2m p2b vcmr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrb2mn bottom2m p2 vbl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrb2mp bottom2m p2b vbl vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire loads, mim bottom plates at 10% of the mim value to vss
-cwoutp outp vss 270f
-cwoutm outm vss 270f
-cwcmfb1 cmfb1 vss 20f
-cwcmfb2 cmfb2 vss 40f
-cwbottom1p bottom1p vss 5f
-cwbottom2p bottom2p vss 15f
-cwbottom1m bottom1m vss 5f
-cwbottom2m bottom2m vss 15f
-cws1p s1p vss 10f
-cws1m s1m vss 10f
-cwcascp cascp vss 10f
-cwcascm cascm vss 10f
-cwtail tail vss 10f
 
 .ends legrim_ota1

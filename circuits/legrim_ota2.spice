@@ -8,8 +8,8 @@ xinm cascm inm tail vss sky130_fd_pr__nfet_01v8 w=50 l=3 nf=5 ad=14.5 as=14.5 pd
 * cascodes and loads
 xncascp s1p vcn cascp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9  $ lvt keeps vcn low, 2 um fingers as its bias replica
 xncascm s1m vcn cascm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9  $ lvt keeps vcn low, 2 um fingers as its bias replica
-xpcascp s1p vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9  $ low vdsat for the fast_hot headroom
-xpcascm s1m vcp loadm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9  $ low vdsat for the fast_hot headroom
+xpcascp s1p vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=5 ad=17.4 as=17.4 pd=122.9 ps=122.9  $ fingers of the bias replica, 12/0.75 um
+xpcascm s1m vcp loadm vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=5 ad=17.4 as=17.4 pd=122.9 ps=122.9  $ fingers of the bias replica, 12/0.75 um
 xloadp loadp cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9  $ short gate keeps the cmfb node light, wide for a low vdsat
 xloadm loadm cmfb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9  $ short gate keeps the cmfb node light, wide for a low vdsat
 
@@ -25,10 +25,10 @@ xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85  $ sets the unity-gai
 
 * stage 1 cmfb
 * the load gates are kept small so that the refresh capacitors correct about a fifth of the error each cycle
-xsense1p s1p cmfb1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4  $ 50 ff, small against the stage 1 output
-xsense1m s1m cmfb1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xrefresh1p top1p bottom1p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4  $ equal to the sense capacitor for a fast refresh
-xrefresh1m top1m bottom1m sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xsense1p s1p cmfb1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 50 ff as in ota1, the smaller loads give a faster refresh
+xsense1m s1m cmfb1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xrefresh1p top1p bottom1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ equal to the sense capacitor for a fast refresh
+xrefresh1m top1m bottom1m sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * minimum lvt transmission gates keep the charge injected on the cmfb nodes small
 xst1pn top1p p1 s1p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xst1pp top1p p1b s1p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -48,10 +48,10 @@ xrb1mn bottom1m p2 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1
 xrb1mp bottom1m p2b vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * stage 2 cmfb
-xsense2p outp cmfb2 sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97  $ a quarter of the sink gate capacitance
-xsense2m outm cmfb2 sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
-xrefresh2p top2p bottom2p sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97  $ equal to the sense capacitor
-xrefresh2m top2m bottom2m sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xsense2p outp cmfb2 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51  $ 150 ff as in ota1, holds the output common mode in phase 2
+xsense2m outm cmfb2 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xrefresh2p top2p bottom2p sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51  $ equal to the sense capacitor
+xrefresh2m top2m bottom2m sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xst2pn top2p p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xst2pp top2p p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsb2pn bottom2p p1 cmfb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -74,10 +74,10 @@ cwoutp outp vss 135f
 cwoutm outm vss 135f
 cwcmfb1 cmfb1 vss 15f
 cwcmfb2 cmfb2 vss 25f
-cwbottom1p bottom1p vss 2.5f
-cwbottom2p bottom2p vss 7.5f
-cwbottom1m bottom1m vss 2.5f
-cwbottom2m bottom2m vss 7.5f
+cwbottom1p bottom1p vss 5f
+cwbottom2p bottom2p vss 15f
+cwbottom1m bottom1m vss 5f
+cwbottom2m bottom2m vss 15f
 cws1p s1p vss 10f
 cws1m s1m vss 10f
 cwcascp cascp vss 10f

@@ -159,24 +159,4 @@ xcn4_13 xn bn4 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcn4_14 xn bn4 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcn4_15 xn bn4 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 
-* wire loads, mim bottom plates at 10% of the mim value
-cw_bp0 bp0 vss 4f
-cw_bp1 bp1 vss 8f
-cw_bp2 bp2 vss 16f
-cw_bp3 bp3 vss 32f
-cw_bp4 bp4 vss 64f
-cw_topp topp vss 4f
-cw_xp xp vss 3f
-cw_setp setp vss 5f
-cw_bn0 bn0 vss 4f
-cw_bn1 bn1 vss 8f
-cw_bn2 bn2 vss 16f
-cw_bn3 bn3 vss 32f
-cw_bn4 bn4 vss 64f
-cw_topn topn vss 4f
-cw_xn xn vss 3f
-cw_setn setn vss 5f
-cw_hi hi vss 5f
-cw_lo lo vss 5f
-
 .ends legrim_trimdac

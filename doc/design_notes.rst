@@ -57,6 +57,12 @@ Integrators and trim
 Power-up into cal
    With 8 reset cycles after the supply ramp, the summing-node common mode at the start of the window was 0.37 V above vcmx in one run and 0.29 V below it in an identical one. The tail collapsed to 4 mV, the common mode rang for about 25 cycles, and the cal sweep read a false -0.45 mV offset with 5.9 to 6.7 mV a code. The summing-node common mode floated through reset while the OTA1 output common-mode loop was still settling, and the output swing coupled through Ci1 and starved the tail. rst now also ties sump and sumn to vcmx, and the trim bench holds rst from power-up through cycle 24. The rst change alone did not cure it, because at release the output common mode was still at 1.1 V.
 
+Leakage under the second integrator's loop gain
+   The first run of ota2_ac on legrim_int2 read a loop phase of +50° at 1 Hz and the script refused it as no negative feedback loop. The off LVT reset switches leak enough to put a high-pass corner near 2 Hz on the summing node, while the OTA's own pole is near 7 kHz. The OTA benches now sweep from 10 Hz, where the gain is within 0.01 dB of its DC value (``signoff sim signoff/legrim.toml ota2_ac --corner tt``).
+
+Window common mode read inside the release edge
+   The single-transient trim bench first read a summing-node common mode 45.9 mV from vcmx, with the two summing nodes 85 mV apart, although reset ties both to vcmx. It read them 2 ns after the release, which falls on the clock edge that ends phase 2, and the edge kicks the summing nodes by tens of millivolts for a few nanoseconds. The window's start is now read 5 ns before the release, while reset still holds (``signoff sim signoff/legrim.toml trim_offset_case --corner tt``).
+
 Trim bench oversubscribing the machine
    A sampled trim run started six samples with two ngspice runs each, because signoff already runs the samples in parallel. The bench now runs one ngspice at a time.
 

@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from legrim import headroom
+
 BETA_FREQUENCY = 1e5
 
 
@@ -109,6 +111,7 @@ def main(argv=None):
     parser.add_argument("--names", nargs="+", help="network names, default from the file names")
     parser.add_argument("--loop", help="network whose unity-gain frequency is printed as loop_ugf_mhz")
     parser.add_argument("--log", default="run.log", help="deck log, read for an operating-point fallback")
+    parser.add_argument("--headroom", help="INTEGRATOR:INSTANCE whose OTA stack headroom is printed from the log")
     arguments = parser.parse_args(argv)
     names = arguments.names or [os.path.splitext(os.path.basename(f))[0].split("_")[-1] for f in arguments.files]
     if len(names) != len(arguments.files) or len(set(names)) != len(names):
@@ -120,6 +123,24 @@ def main(argv=None):
     except (OSError, LoopDataError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
+    if arguments.headroom:
+        try:
+            integrator, instance = arguments.headroom.split(":")
+            # the deck as run, and the cells that signoff put beside it
+            netlist = ""
+            for name in ("run.sp", "cells.spice"):
+                path = os.path.join(directory, name)
+                if os.path.exists(path):
+                    with open(path, errors="replace") as handle:
+                        netlist += handle.read() + "\n"
+            with open(os.path.join(directory, arguments.log), errors="replace") as log:
+                margins = headroom.headroom(log.read(), netlist, integrator, instance)
+        except (OSError, ValueError, headroom.HeadroomError) as error:
+            print(f"loopgain: headroom: {error}", file=sys.stderr)
+            return 1
+        for role, value in margins.items():
+            lines.append(f"headroom_{role}_v = {value:.4f}")
+        lines.append(f"headroom_min_v = {min(margins.values()):.4f}")
     if arguments.loop:
         if arguments.loop not in results:
             print(f"loopgain: no network {arguments.loop}", file=sys.stderr)

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from legrim import trim
+from legrim import headroom, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
@@ -104,12 +104,27 @@ def parse_value(name, text):
     return float(found[0])
 
 
+def tail_probes(netlist):
+    """Node and device of the first amplifier's tail, in the schematic's or the extraction's names."""
+    text = Path(netlist).read_text()
+    if not re.search(r"^\s*\.subckt\s+legrim_int1\s", text, re.MULTILINE | re.IGNORECASE):
+        text = INTEGRATOR.read_text()
+    try:
+        body = headroom.subcircuit(text, "legrim_int1")
+        device = headroom.devices(body, "xint1")["tail"]
+    except headroom.HeadroomError as error:
+        raise BenchError(f"tail device: {error}") from error
+    extracted = not device.startswith("m.xint1.xota.")
+    node = "xint1.xota_tail" if extracted else "xint1.xota.tail"
+    return node, f"@{device}.msky130_fd_pr__nfet_01v8[vdsat]"
+
+
 class Session:
     """One transient in ngspice's pipe mode, stopped at each read."""
 
-    def __init__(self, workdir, name, text, ota):
+    def __init__(self, workdir, name, text, probes):
         self.workdir = Path(workdir)
-        self.ota = ota
+        self.tail, self.vdsat = probes
         self.marks = 0
         self.time = 0.0
         deck = self.workdir / f"{name}.sp"
@@ -118,8 +133,7 @@ class Session:
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=self.workdir,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
-        tail = f"@m.{ota}.xtail.msky130_fd_pr__nfet_01v8[vdsat]"
-        self.send(f"save v(atestp) v(atestn) v(vcmx) v(sum1p) v(sum1m) v({ota}.tail) {tail}")
+        self.send(f"save v(atestp) v(atestn) v(vcmx) v(sum1p) v(sum1m) v({self.tail})")
         self.started = False
 
     def send(self, *commands):
@@ -173,8 +187,7 @@ class Session:
         times = slot_times(slot)
         self.advance(times["release"])
         window = self.last({"window_sump": "v(sum1p)", "window_sumn": "v(sum1m)", "window_vcmx": "v(vcmx)",
-                            "window_tail": f"v({self.ota}.tail)",
-                            "window_vdsat": f"@m.{self.ota}.xtail.msky130_fd_pr__nfet_01v8[vdsat]"})
+                            "window_tail": f"v({self.tail})", "window_vdsat": self.vdsat})
         self.advance(times["first"])
         first = self.last({"atestp": "v(atestp)", "atestn": "v(atestn)"})
         self.advance(times["second"])
@@ -202,7 +215,7 @@ class Bench:
         self.header = header
         self.netlist = netlist
         self.case = case
-        self.ota = "xint1.xota"
+        self.probes = tail_probes(netlist)
         self.reads = 0
         self.cycles = 0.0
         self.windows = []
@@ -211,7 +224,7 @@ class Bench:
     def session(self, name, temp, vdd_start, vdd_step=None, step_slot=1000):
         text = compose(self.header, self.netlist, temp, vdd_start,
                        vdd_start if vdd_step is None else vdd_step, step_slot, self.case)
-        return Session(self.workdir, name, text, self.ota)
+        return Session(self.workdir, name, text, self.probes)
 
     def finish(self, session):
         self.cycles += session.time / PERIOD
