@@ -84,12 +84,13 @@ cbreakm testm gatem 1
 xcopy sump summ vbn vdd 0 ota1_gate_copy
 
 * differential dc loop
-* the summing nodes reach the outputs only through capacitors, so a dc-only path holds each at vcmx
-* less a hundredth of the differential output, and offset cannot rail the outputs
+* the summing nodes reach the outputs only through capacitors, so a dc-only path holds each where
+* cs1's charge balance puts it, vcmx less the input's departure from 0.8 v, less a hundredth of the
+* differential output, and offset cannot rail the outputs
 lsump sumdcp sump 1e15
-bsump sumdcp 0 v=v(vcmx)-(v(outp)-v(outm))/100
+bsump sumdcp 0 v=v(vcmx)-(xcm-0.8)-(v(outp)-v(outm))/100
 lsumm sumdcm summ 1e15
-bsumm sumdcm 0 v=v(vcmx)+(v(outp)-v(outm))/100
+bsumm sumdcm 0 v=v(vcmx)-(xcm-0.8)+(v(outp)-v(outm))/100
 
 * cmfb sense nodes get their dc from the settled charge balance
 lcmfb1 cmfbdc1 xint1.cmfb1 1e15

@@ -62,10 +62,10 @@ cdout dout 0 20f
 xdut inp inn vrefp vrefn clk ibias rst cal en trim0 trim1 trim2 trim3 trim4 trim5 dout atestp atestn vdd 0 legrim_modulator
 
 * probed common modes
-* the node names follow the modulator and integrator netlists
+* the first integrator's inner nodes carry the names of its extraction
 bout1 out1 0 v = (v(xdut.o1p) + v(xdut.o1m))/2 - v(xdut.vcmr)
 bout2 out2 0 v = (v(xdut.o2p) + v(xdut.o2m))/2 - v(xdut.vcmr)
-bstage1 stage1 0 v = (v(xdut.xint1.xota.s1p) + v(xdut.xint1.xota.s1m))/2
+bstage1 stage1 0 v = (v(xdut.xint1.xota_s1p) + v(xdut.xint1.xota_s1m))/2
 bstage2 stage2 0 v = (v(xdut.xint2.xota.s1p) + v(xdut.xint2.xota.s1m))/2
 breplica replica 0 v = v(xdut.vrep)
 
