@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup layout bitstream test pytest signoff sim spectrum crossings clean
+.PHONY: setup layout picture bitstream test pytest signoff sim spectrum crossings clean
 
 setup: build/.setup
 
@@ -25,6 +25,10 @@ build/gds/legrim_int1.gds: $(wildcard layout/*.py)
 build/schematic/legrim_int1.spice: circuits/legrim_int1.spice circuits/legrim_ota1.spice circuits/legrim_trimdac.spice
 	mkdir -p build/schematic
 	cat $^ > $@
+
+# the committed picture of the drawn first integrator
+picture: build/gds/legrim_int1.gds
+	$(PYTHON) layout/picture.py build/gds/legrim_int1.gds doc/legrim_int1.png
 
 bitstream: setup
 	$(SIGNOFF) sim signoff/legrim.toml bitstream --corner $(CORNER)
