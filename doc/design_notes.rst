@@ -6,6 +6,18 @@ Each entry records a design failure met while building Legrim: what was seen, wh
 First OTA and bias
 ------------------
 
+Start-up limit cycle at fast_hot
+   Start-up read 40 cycles at fast_hot. For about 30 cycles the summing-node common mode sat at 0.35 to 0.5 V at the end of phase 1 and 0.85 V at the end of phase 2, stage 1 alternated between 1.7 and 1.1 V, and the output common mode between -0.1 and +0.5 V. The output common mode reaches the summing nodes through Ci1, and with only 0.1 V of tail margin at fast_hot a fall of the summing node starved the tail, which railed stage 1 and pulled the output further down. The stage-1 CMFB then refreshed in the railed state. The tail's Vds was raised from 0.25 to 0.3 V (the vcmx drop resistor from 50 to 30 kΩ, with the vcn drop from 100 to 120 kΩ to give the input device its Vds back), the vcmx branch now carries 10 µA so that its 10 pF charges twice as fast, and the stage-2 CMFB capacitors of OTA1 were raised to 225 fF. A faster vcmx alone took tt from 19 to 16 cycles but left fast_hot at 41. Start-up now reads 9 to 18 cycles at the four corners on the schematic and 12 cycles at tt on the extracted first integrator (``signoff sim signoff/legrim.toml startup``).
+
+Gain and margin before layout
+   At the ff, 1.62 V, 85 °C crossing OTA1 had 67.8 dB and 57.7°. The PMOS cascode limited stage-1 gain, with gm·ro near 10. It is now 120/0.75 µm, the second-stage drivers carry 120 µA each (24 µm) for a higher non-dominant pole, the sinks follow (48 µm) and the Ahuja capacitors are 2.7 pF. The schematic reads at least 71.4 dB and 64.6° at every corner and at the supply and temperature crossings (``signoff sim signoff/legrim.toml ota1_ac``), and power at tt rose from 0.85 to 1.02 mW.
+
+OTA2 output common mode high in phase 2
+   OTA2's output common mode sat 35 to 42 mV above vcmr at the end of phase 2 at fast_hot. Its CMFB capacitors had been halved with its loads while its CMFB switches had not, so the common-mode loop was too weak to hold the phase-2 level. They are now equal to OTA1's, and the error is 6 to 12 mV.
+
+Load Vds set by a poly drop
+   At ff with high resistors and capacitors the PMOS cascode had 27 mV above Vdsat and start-up took 41 cycles. The stack has only vdd less the second-stage VGS (about 0.51 V at ff), and the poly drop that sets the load's Vds moves by about ±45 mV over the resistor corners. A larger drop (62 kΩ) put the cascode in triode at that crossing and cost 0.2 dB below the gain limit, so 55 kΩ was kept. The case is on the pending list.
+
 PMOS load headroom at fast_hot
    The stage-1 PMOS load read -0.01 V of Vds - Vdsat at fast_hot. The LVT stack had too little voltage, because VGS of the second-stage driver was only 0.41 V there. The PMOS cascode was widened to 80 µm, the driver runs at about 0.3 V overdrive instead of 0.2 V, and the vcp drop resistor was raised to 55 kΩ. The least margin is now 57 mV, at the ff, 85 °C, 1.62 V crossing.
 
@@ -104,3 +116,15 @@ Side-to-side coupling in the trim array
 
 Bus coupling in the main array
    Buses and trunks side by side coupled botp to outp by 23.8 fF. A 2 µm bus pitch and trunk gap gives 10.5 fF. Shields between them made sump 20 fF heavier than sumn and were removed.
+
+Clock ports shorted by via pads
+   LVS of the assembled legrim_int1 reported p1, p1b, p2 and p2b shorted, with met4 width and spacing errors at the climbing columns. The via-stack routine gave every via3 a 1.2 µm met4 pad, sized for a via4 above, which bridged lines on a 1 µm pitch. A via3 that ends on met4 now gets a 0.38 µm pad.
+
+Amplifier gate pads under minimum area
+   The met5 pads on the OTA's gate spines broke the 4 µm² minimum area of met5, because a bare via4 leaves 2.56 µm². They are 2.1 µm squares.
+
+Clock lines beside the summing nodes
+   The first switch cell coupled sampb to sumn by 4.9 fF and cal to sump by 1.6 fF. Spines in each channel were sorted by name, which put clocks next to the summing nodes, and the summing nodes' pin lines crossed the decode stack. The summing nodes now have quiet nets beside them and leave from the bottom of the switch stack, and the couplings are 0.13, 0.12 and 0.35 fF.
+
+Charge transfer short on the extraction
+   The 0.48 V step of int1_step reached 0.4% less than the ideal charge transfer on the extracted integrator, against 6e-5 on the schematic, while the settling error 180 ns into phase 2 stayed at 1.7e-6 (``signoff sim signoff/legrim.toml int1_step --corner tt``). The extraction couples each Cs1 bottom plate to the other side's summing node (botp to sump 18.9 fF, botn to sumn 16.6 fF), each summing node to its own output in parallel with Ci1 (about 30 fF each) and each top plate to the other side's output (about 14 fF). These wiring capacitances change the ratio that sets a1.
