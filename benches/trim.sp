@@ -3,7 +3,7 @@ legrim first integrator in cal, drift reads for the trim search and the residual
 * reads atest at each freeze and sets the trim code between reads
 
 .param period=390.625n
-.param hold=16
+.param hold=8
 .param slot=47
 .param vdd_start=1.8
 .param vdd_step=1.8

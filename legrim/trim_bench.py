@@ -15,7 +15,7 @@ INTEGRATOR = ROOT / "circuits" / "legrim_int1.spice"
 # slot timing, as in benches/trim.sp
 PERIOD = 390.625e-9
 CLOCK_DELAY = PERIOD / 4
-HOLD = 16
+HOLD = 8
 SLOT = 47
 RELEASE_CYCLE = 8
 FIRST_FREEZE_CYCLE = 9

@@ -2,7 +2,7 @@
 
 Legrim is a hard analog macro for SKY130: a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for the microphone channel of a hearing-aid chip. It samples at 2.56 MHz with an oversampling ratio of 128 (10 kHz band) and runs from 1.62 to 1.98 V between -40 and 85 °C. The loop is a Boser-Wooley pair of delaying integrators (a1 = b1 = 0.4, a2 = b2 = 0.5) and one comparator. The first integrator's amplifier is the design's own: a two-stage OTA with a telescopic NMOS-input first stage, LVT PMOS common-source second stages, cascode (Ahuja) compensation into the NMOS cascode sources and dynamic switched-capacitor common-mode feedback on each stage. The input offset is trimmed at wafer sort by a 6-bit signed split-capacitor DAC at the first integrator.
 
-Every block is a hand-written ngspice subcircuit on the kit's devices in `circuits/`. The benches in `benches/` are plain ngspice decks, and the measurement and trim code is Python in `legrim/`.
+Every block is a hand-written ngspice subcircuit on the kit's devices in `circuits/`. The first integrator (legrim_int1: OTA1 with its CMFB, the switches, the common-centroid Cs1 and Ci1 array and the trim DAC) is drawn by klayout.db scripts in `layout/`, and every bench that holds it simulates its Magic extraction. The benches in `benches/` are plain ngspice decks, and the measurement and trim code is Python in `legrim/`.
 
 ## Block diagram
 
@@ -44,6 +44,8 @@ Phase 1 (clk high) samples the input onto Cs1 and the first integrator's output 
 
 The offset is measured in cal with the inputs shorted. cal puts both Cs1 bottom plates on vcmr in both phases, and the atest switches connect the first integrator's outputs to the tester. After 8 reset cycles with the phases running, reset is released, and atest is read after one cycle and again 32 cycles later, each time within 10 µs of freezing the phases with en low. The drift is the difference of the two reads, so the step that the reset leaves on Ci1 drops out. The trim search takes the sign bit from the untrimmed drift, binary-searches the magnitude on the drift's sign, and keeps the better of the final magnitude and its neighbour. It runs at 27 °C and 1.8 V, and the residual is then read at 1.62 and 1.98 V and at -40 and 85 °C.
 
+The trim bench (`benches/trim.sp`, driven by `legrim/trim_bench.py`) drives the first integrator's pins directly. One transient at 27 °C holds the whole search, one read in each 47-cycle slot (8 reset cycles, release, one cycle, a 3-cycle freeze, 32 cycles and a 3-cycle freeze), and the code is changed between reads through ngspice's pipe mode. One transient at each of -40 and 85 °C reads the found code twice, with the supply stepped from 1.62 to 1.98 V between the reads. The 25-cycle freeze is the tester's and belongs to legrim_ctrl.
+
 The control logic (legrim_ctrl) is not built yet. It must give the host a start input and a frozen flag, and each freeze must last exactly 25 cycles and then resume by itself, so that a tester need not be synchronised to the sequence.
 
 ## Results
@@ -80,18 +82,26 @@ The project adds rows of its own for the fixes of its design review, in the same
 
 The planted Ahuja fault (capacitors tied to the opposite side's cascode source) fails ota1_phase_margin in the same run. Everything not yet met or built is listed in `signoff/pending`.
 
+## Drawn first integrator
+
+![legrim_int1](doc/legrim_int1.png)
+
+legrim_int1 is drawn by `layout/legrim_int1.py`, which places the cells of `layout/ota1.py` (OTA1 and its CMFB), `layout/switches.py` (the switch and decode rows of the integrator and the trim DAC) and `layout/arrays.py` (the Cs1 and Ci1 array, the trim DAC's array and the atest resistors), with the kit's devices drawn by `layout/devices.py`. Devices are placed by hand and wired point to point. The input pair, the PMOS loads and the sinks are folded into rows of two-finger units in common-centroid order with a dummy finger at each row end, inside guard rings. The 28 units of Cs1 and Ci1 share one 4 × 7 array with the centroids of all four groups on one point and a ring of 26 shorted dummies, and the 62 trim units sit in their own array with a dummy ring and the bridge units in its corners. The OTA gates (ota_inp, ota_inm) and the summing nodes (sump, sumn) are separate pins, which legrim_modulator joins, so the OTA benches break the loop at the cell boundary on the extraction too. The picture is drawn by `make picture`.
+
+`signoff/legrim_int1.toml` holds the drawn cell: DRC in the kit's KLayout deck and in Magic, LVS against `circuits/legrim_int1.spice` with its children, the capacitance extraction that every other bench simulates, the first OTA's phase margin on the extraction, and the planted layout fault (a Ci1 unit wired to the wrong side), which must fail LVS. The cell is 296.6 × 385.9 µm, 114,459 µm².
+
 ## Using it
 
 Two commands do everything on a fresh machine with the tools below. Each first installs the pinned Python packages of `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make bitstream` | runs the whole modulator at the typical corner, 32 + 256 cycles at x = -0.5, 0 and +0.5, and prints each bitstream mean and its error |
-| `make test` | runs the unit tests (pytest) and then `signoff run` on each configuration in `signoff/`, and fails on SIGNOFF FAIL |
+| `make bitstream` | runs the whole modulator at the typical corner, reset and then 32 + 256 cycles at x = -0.5, 0 and +0.5, and prints each bitstream mean and its error |
+| `make test` | runs the unit tests (pytest), draws the first integrator (`make layout`), and then runs `signoff run` on each configuration in `signoff/`, and fails on SIGNOFF FAIL |
 
-`make sim BENCH=ota1_ac CORNER=slow_cold` runs one bench at one corner while designing.
+`make sim BENCH=ota1_ac CORNER=slow_cold` runs one bench at one corner while designing. Two longer runs are outside the sign-off run, with their results recorded in `doc/`: `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives (`sweeps/legrim_sweeps.toml`), and `make spectrum` runs the transistor loop for 4096 cycles with a -6 dBFS tone at reltol = 1e-4 and compares its SNDR with the ideal loop's on the same estimator (`legrim/sndr.py`), which takes hours on one core.
 
-The project needs these tools on the machine: ngspice 45, GNU make, Python 3.11 and the sign-off command `signoff`. `signoff` is the project's sign-off. It runs the benches at the corners of `signoff/legrim.limits.toml`, holds each figure to the specification and plants the faults listed in `signoff/legrim.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which the test command prints. The project writes no check of its own for what `signoff` judges.
+The project needs these tools on the machine: ngspice 45, Magic, Netgen, GNU make, Python 3.11 with the klayout module, and the sign-off command `signoff`. `signoff` is the project's sign-off. It runs the benches at the corners of `signoff/legrim.limits.toml`, holds each figure to the specification and plants the faults listed in `signoff/legrim.toml` and `signoff/legrim_int1.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which the test command prints. The project writes no check of its own for what `signoff` judges.
 
 ## CPU
 
@@ -115,8 +125,10 @@ A modulator cycle takes 0.78 s on the schematic (376 MOSFETs), close to the plan
 | Folder | Contents |
 |---|---|
 | circuits | one subcircuit a file |
-| benches | ngspice decks of the specification rows and of the blocks |
-| legrim | measurement, phase-margin, noise-estimate and trim code |
+| layout | klayout.db scripts of the drawn first integrator and its picture |
+| benches | ngspice decks of the specification rows and of the blocks, and bench loads |
+| legrim | measurement, phase-margin, headroom, noise-estimate, SNDR and trim code |
+| sweeps | the configuration of the runs outside sign-off (crossings, spectrum) |
 | tests | unit tests, test cases (`tests/cases`) and planted faults (`tests/faults`) |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review table and design notes |
+| doc | design review table, design notes, crossings and the layout picture |
