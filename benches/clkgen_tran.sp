@@ -70,6 +70,7 @@ meas tran p2d_fall when v(p2d)=$&half fall=1 td=$&c3
 meas tran p2db_rise when v(p2db)=$&half rise=1 td=$&c3
 meas tran p1_next when v(p1)=$&half rise=1 td=$&c3
 meas tran p1b_next when v(p1b)=$&half fall=1 td=$&c3
+meas tran strobe_next when v(strobe)=$&half rise=1 td=$&c3
 
 * gaps: last edge that opens a phase to first edge that closes the other
 let off1 = max(max(p1_fall, p1b_rise), max(p1d_fall, p1db_rise))
@@ -89,6 +90,10 @@ let d2f = (min(p2d_fall, p2db_rise) - max(p2_fall, p2b_rise))*1e9
 let delay_min_ns = min(min(d1r, d1f), min(d2r, d2f))
 let delay_max_ns = max(max(d1r, d1f), max(d2r, d2f))
 
+* bottom-plate sampling needs the delay on the opening edges
+let opening_delay_min_ns = min(d1f, d2f)
+let closing_delay_min_ns = min(d1r, d2r)
+
 * complement skew
 let skew1 = abs(p1_rise - p1b_fall)
 let skew2 = abs(p1d_fall - p1db_rise)
@@ -96,7 +101,8 @@ let skew3 = abs(p2_rise - p2b_fall)
 let skew4 = abs(p2d_fall - p2db_rise)
 let skew_max_ns = max(max(skew1, skew2), max(skew3, skew4))*1e9
 
-* strobe leads p1d and falls before phase 2
+* strobe rises after phase 2 has ended, leads p1d and falls before phase 2
+let strobe_after_p2_ns = (strobe_next - off2)*1e9
 let strobe_lead_ns = (p1d_rise - strobe_rise)*1e9
 let strobe_after_p1_ns = (strobe_rise - p1_rise)*1e9
 let strobe_margin_ns = (on2 - strobe_fall)*1e9
@@ -152,8 +158,11 @@ echo "gap_min_ns = $&gap_min_ns"
 echo "gap_max_ns = $&gap_max_ns"
 echo "delay_min_ns = $&delay_min_ns"
 echo "delay_max_ns = $&delay_max_ns"
+echo "opening_delay_min_ns = $&opening_delay_min_ns"
+echo "closing_delay_min_ns = $&closing_delay_min_ns"
 echo "skew_max_ns = $&skew_max_ns"
 echo "edge_max_ns = $&edge_max_ns"
+echo "strobe_after_p2_ns = $&strobe_after_p2_ns"
 echo "strobe_lead_ns = $&strobe_lead_ns"
 echo "strobe_after_p1_ns = $&strobe_after_p1_ns"
 echo "strobe_margin_ns = $&strobe_margin_ns"
