@@ -63,6 +63,12 @@ Complement skew at slow_cold
 ngspice control language
    In let and if statements, > and != are taken as output redirection, so gt, lt and ne are used. Runs outside signoff lack its .spiceinit (ngbehavior = hsa) and give wrong modulator results, so every bench is run through signoff.
 
+Delayed phases outside their window under mismatch
+   Over 6 mismatch samples p1d and p2d came 1.93 ns after p1 and p2 at fast_hot and 4.08 ns after them at slow_hot, against a plan of 2 to 4 ns (``signoff sim ... clkgen_tran --samples 6``). The delay receiver's threshold is below mid supply at fast_hot and above it at the slow corners, which stretches the closing edge's spread to 1.97:1 against a 2:1 window, while the opening edges spread 1.56:1. It is on the pending list.
+
+Decision bench under mismatch
+   comparator_tran, which checks ±1 mV decisions, voided every mismatch sample at tt, because offsets of 20 to 60 mV defeat those decisions. It stays a nominal bench, and the offset itself is found by comparator_offset, a binary search of the input over 12 cycles in one transient.
+
 Integrators and trim
 --------------------
 
