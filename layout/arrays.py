@@ -56,7 +56,8 @@ def via_array(cell, layer, x0, y0, x1, y1, size, space, margin):
 class Style:
     """Geometry of one array: unit, tabs, buses and trunks."""
 
-    def __init__(self, unit, tab, top_bus, bottom_bus, bottom_pitch, column_gap, via3_pitch, trunk_gap=0.6):
+    def __init__(self, unit, tab, top_bus, bottom_bus, bottom_pitch, column_gap, via3_pitch, trunk_gap=0.6,
+                 pad=None, bus_gap=0.5, full_top_buses=False, far_nets=(), far_gap=0.0, bus_inset=BUS_INSET):
         self.unit = unit
         self.tab = tab
         self.top_bus = top_bus
@@ -65,9 +66,19 @@ class Style:
         self.column_gap = column_gap
         self.via3_pitch = via3_pitch
         self.trunk_gap = trunk_gap
+        # met4 on an active unit's top plate: a pad this long at the tab, or the whole edge
+        self.pad = pad
+        # top bus to the plate edge, and to the nearest bottom bus in a channel
+        self.bus_inset = bus_inset
+        self.bus_gap = bus_gap
+        # top buses span the whole row, so that each faces every unit's bottom plate alike
+        self.full_top_buses = full_top_buses
+        # bottom buses that keep further from a top bus
+        self.far_nets = set(far_nets)
+        self.far_gap = far_gap
 
 
-def draw_array(layout, name, style, grid, corners=None, left=None):
+def draw_array(layout, name, style, grid, corners=None, left=None, exits=()):
     """Draw a MIM array with a shorted dummy ring and trunks to pins.
 
     grid holds the active rows from top to bottom. Each entry is
@@ -79,6 +90,8 @@ def draw_array(layout, name, style, grid, corners=None, left=None):
     ring, as (top net, bottom net); their bottom plates leave on met2 and
     meet no other net's wiring. Trunks of the nets in left (by default the
     bottom nets) leave on the left of the ring, all others on the right.
+    A top net in exits also runs its lowest bus out through the right side of
+    the ring, below the right trunks, to a met4 pin keyed (net, "exit").
     """
     corners = corners or {}
     cell = layout.create_cell(name)
@@ -102,14 +115,22 @@ def draw_array(layout, name, style, grid, corners=None, left=None):
                 channels[k]["bottom"].append(bottom)
 
     # channel heights: met4 bus, gap, met2 buses, gap, met4 bus
-    edge = BUS_INSET + style.top_bus + 0.5
+    edge = style.bus_inset + style.top_bus + style.bus_gap
+
+    def gaps(channel):
+        bottoms = channel["bottom"]
+        upper = style.far_gap if bottoms and channel["upper_top"] and bottoms[0] in style.far_nets else 0.0
+        lower = style.far_gap if bottoms and channel["lower_top"] and bottoms[-1] in style.far_nets else 0.0
+        return upper, lower
+
     heights = []
     for channel in channels:
         count = len(channel["bottom"])
         if count:
-            heights.append(2 * edge + count * style.bottom_pitch - (style.bottom_pitch - style.bottom_bus))
+            heights.append(2 * edge + sum(gaps(channel)) + count * style.bottom_pitch
+                           - (style.bottom_pitch - style.bottom_bus))
         elif channel["upper_top"] == channel["lower_top"]:
-            heights.append(max(PLATE_SPACE, 2 * BUS_INSET + style.top_bus))
+            heights.append(max(PLATE_SPACE, 2 * style.bus_inset + style.top_bus))
         else:
             heights.append(2 * edge)
     # keep the rows symmetric about the centre, so each group's centroid is the array's
@@ -127,11 +148,12 @@ def draw_array(layout, name, style, grid, corners=None, left=None):
         return c * pitch_x + CAPM_M3, row_y[p] - plate + CAPM_M3
 
     # Met4 covers only a strip of the top plate along the edge that its tab
-    # leaves from. Magic counts met4 over capm as met4-to-met3 overlap, about 4%
-    # of the unit, although capm shields it in silicon.
+    # leaves from, or a pad at the tab. Magic counts met4 over capm as
+    # met4-to-met3 overlap, about 4% of the unit for a strip, although capm
+    # shields it in silicon.
     strip = style.tab
 
-    def draw_unit(p, c, side):
+    def draw_unit(p, c, side, tab_x=None):
         x, y = capm_origin(p, c)
         box(cell, "capm", x, y, x + s, y + s)
         box(cell, "met3", x - CAPM_M3, y - CAPM_M3, x + s + CAPM_M3, y + s + CAPM_M3)
@@ -141,6 +163,9 @@ def draw_array(layout, name, style, grid, corners=None, left=None):
             "left": (x, y, x + strip, y + s),
             "right": (x + s - strip, y, x + s, y + s),
         }[side]
+        if style.pad and tab_x is not None:
+            x0 = round((x + tab_x + style.tab / 2 - style.pad / 2) / 0.005) * 0.005
+            x1 = x0 + style.pad
         box(cell, "met4", x0, y0, x1, y1)
         via_array(cell, "via3", x0, y0, x1, y1, 0.2, style.via3_pitch - 0.2, 0.2)
         return x, y
@@ -171,10 +196,10 @@ def draw_array(layout, name, style, grid, corners=None, left=None):
             bus_y[(k, "upper_top")] = bus_y[(k, "lower_top")] = shared
             continue
         if channel["upper_top"]:
-            bus_y[(k, "upper_top")] = (top - BUS_INSET - style.top_bus, top - BUS_INSET)
+            bus_y[(k, "upper_top")] = (top - style.bus_inset - style.top_bus, top - style.bus_inset)
         if channel["lower_top"]:
-            bus_y[(k, "lower_top")] = (bottom + BUS_INSET, bottom + BUS_INSET + style.top_bus)
-        y = top - edge
+            bus_y[(k, "lower_top")] = (bottom + style.bus_inset, bottom + style.bus_inset + style.top_bus)
+        y = top - edge - gaps(channel)[0]
         for net in channel["bottom"]:
             bus_y[(k, net)] = (y - style.bottom_bus, y)
             y -= style.bottom_pitch
@@ -197,7 +222,8 @@ def draw_array(layout, name, style, grid, corners=None, left=None):
                 else:
                     short_plates(x - CAPM_M3, y - CAPM_M3 - 0.8, x + s + CAPM_M3, y, True, y, -1)
             else:
-                x, y = draw_unit(p, c + 1, "top" if top_dir == "up" else "bottom")
+                side = "top" if top_dir == "up" else "bottom"
+                x, y = draw_unit(p, c + 1, side, slots["top_up" if top_dir == "up" else "top_down"])
                 if top_dir == "up":
                     k, slot = r, "lower_top"
                     y0, y1 = bus_y[(k, slot)]
@@ -300,8 +326,12 @@ def draw_array(layout, name, style, grid, corners=None, left=None):
         box(cell, "via4", (tx0 + tx1) / 2 - 0.4, centre - 0.4, (tx0 + tx1) / 2 + 0.4, centre + 0.4)
         lowest[net] = min(lowest.get(net, centre - 0.8), centre - 0.8)
 
+    row_left, _ = capm_origin(1, 1)
+    row_right = capm_origin(1, columns)[0] + s
     for (k, key), (x0, x1, net, layer) in bus_extent.items():
         y0, y1 = bus_y[(k, key)]
+        if layer == "met4" and style.full_top_buses:
+            x0, x1 = min(x0, row_left), max(x1, row_right)
         tx0, tx1 = trunk_x[net]
         if layer == "met2":
             box(cell, "met2", min(tx0, x0), y0, max(tx1, x1), y1)
@@ -342,21 +372,28 @@ def draw_array(layout, name, style, grid, corners=None, left=None):
         label(cell, layer, net, (tx0 + tx1) / 2, trunk_top - 0.8, pin)
         pins[net] = (layer, pin)
 
+    for net in exits:
+        k, key = max(key for key, extent in bus_extent.items() if extent[2] == net)
+        y0, y1 = bus_y[(k, key)]
+        right = ring_outer[2] + 1.0
+        box(cell, "met4", row_right, y0, right, y1)
+        pins[(net, "exit")] = ("met4", (right - 1.0, y0, right, y1))
+
     pin = (ring_outer[0], ring_inner[3], ring_outer[0] + ring_width, ring_outer[3])
     label(cell, "met3", "vss", ring_outer[0] + ring_width / 2, ring_outer[3] - ring_width / 2, pin)
     pins["vss"] = ("met3", pin)
     return cell, pins
 
 
-# Cs1 and Ci1 of both sides share one array. Top plates can leave a row in two
-# directions only, so the outer rows hold Cs1 of side p with Ci1 of side n and
-# the inner rows Cs1 of side n with Ci1 of side p; both pairs are point
-# symmetric about the centre.
+# Cs1 and Ci1 of both sides share one array. Each row holds the Cs1 and Ci1
+# of one side only (the outer rows side p, the inner rows side n), so a tab
+# crosses only its own side's buses; both groups are point symmetric about the
+# centre. Side p is botp, topp, sumn and outp: topp joins sumn in phase 2.
 INT1_MAP = [
-    "JAJJAJJ",
-    "IIBIIBI",
-    "IBIIBII",
-    "JJAJJAJ",
+    "IAIIAII",
+    "JJBJJBJ",
+    "JBJJBJJ",
+    "IIAIIAI",
 ]
 INT1_UNITS = {
     "A": ("topp", "botp"),
@@ -414,19 +451,27 @@ def trim_grid():
     return grid
 
 
-# botp runs beside outp in two channels and up the left side, so they keep 1.4 to 2 um apart
+# Bottom buses keep 2 um apart, and 2 um off a top bus. A Cs1 bottom bus keeps 4 um off the top
+# bus beside it, because that coupling adds to Cs1 alone, while a top bus faces the plates of
+# both groups alike. An active unit's top plate takes its vias in a short pad at the tab, since
+# Magic counts met4 over capm as met4 to met3 coupling.
 INT1_STYLE = Style(unit=15.65, tab=1.0, top_bus=1.0, bottom_bus=0.6, bottom_pitch=2.0,
-                   column_gap=1.5, via3_pitch=1.0, trunk_gap=2.0)
+                   column_gap=1.5, via3_pitch=1.0, trunk_gap=2.0, pad=2.0, bus_gap=2.0,
+                   full_top_buses=True, far_nets=("botp", "botn"), far_gap=2.0, bus_inset=1.3)
 TRIM_STYLE = Style(unit=4.33, tab=0.6, top_bus=0.6, bottom_bus=0.4, bottom_pitch=0.7,
                    column_gap=1.5, via3_pitch=0.8)
 
 
-# side p's amplifier ports face the left, so outp and sump leave there
-INT1_LEFT = {"botp", "outp", "sump", "topn"}
+# the amplifier's outp faces the left, so side p leaves there
+INT1_LEFT = {"botp", "outp", "sumn", "topp"}
+
+
+# topp's lowest bus also leaves on the right, where the trim bridge meets it
+INT1_EXITS = ("topp",)
 
 
 def int1_caps(layout):
-    return draw_array(layout, "legrim_int1_caps", INT1_STYLE, int1_grid(), left=INT1_LEFT)[0]
+    return draw_array(layout, "legrim_int1_caps", INT1_STYLE, int1_grid(), left=INT1_LEFT, exits=INT1_EXITS)[0]
 
 
 def trim_caps(layout):

@@ -26,14 +26,16 @@ SPACE = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.4, "met5": 1.6}
 WIDTH = {"met3": 1.0, "met4": 1.0, "met5": 1.6}
 
 # floorplan gaps
-ARRAY_GAP = 12.0        # between the two capacitor arrays
-ROWS_ABOVE = 1.2        # top channel level to the switch rows
+OTA_SHIFT = 30.0        # amplifier left of the array's axis, to widen the corner right of it
+TRIM_GAP = 3.0          # amplifier to the trim array
+TRIM_ABOVE = 6.0        # trim rows to the trim array above them
+ROWS_ABOVE = 1.8        # top channel level to the switch rows
 CHANNEL_PITCH = 2.0     # via4 pads of the met5 trunks need the room
+SHIELD_GAP = 1.5        # bottom plate level to the vss shield, and the shield to the summing level
 CHANNEL_WIDTH = 0.6
 RES_LEFT = 22.0         # array's left edge to the atest resistors
 TRIM_ROWS_GAP = 1.5     # innermost trim trunk to the trim rows' ring
 OTA_GAP = 4.0           # switch rows to the amplifier, where the outputs turn in
-BELOW = 4.0             # route under both arrays
 
 # amplifier spines tapped on met5, at these heights in the amplifier, 3.2 um apart or more
 OTA_TAPS = {"vcn": 55.9, "p2": 60.5, "p1": 64.5, "vrep": 68.0, "vbp": 71.5, "vcmr": 75.0,
@@ -190,7 +192,7 @@ def build(layout):
 
     # children
     caps_cell, caps_pins = arrays.draw_array(layout, "legrim_int1_caps", arrays.INT1_STYLE, arrays.int1_grid(),
-                                             left=arrays.INT1_LEFT)
+                                             left=arrays.INT1_LEFT, exits=arrays.INT1_EXITS)
     trim_cell, trim_pins = arrays.draw_array(layout, "legrim_trim_caps", arrays.TRIM_STYLE, arrays.trim_grid(),
                                              arrays.TRIM_CORNERS)
     res_cell = arrays.atest_resistors(layout)
@@ -198,20 +200,18 @@ def build(layout):
     rows = switches.int1_rows(layout)
     trim_rows = switches.trimdac_rows(layout)
 
-    # floorplan: both arrays top-aligned in a row, each with its switch rows above it on one
-    # line grid, the amplifier above the main switch rows on the array's axis
+    # floorplan: the main array with its switch rows above it and the amplifier above them;
+    # the trim rows, and the trim array above them, fill the corner right of the amplifier
     caps = Placed(top, caps_cell, 0.0, 0.0, caps_pins)
     caps_box = caps_cell.dbbox()
     caps_ring = shape_under_pin(caps, "vss")
     axis = snap5((caps_ring.left + caps_ring.right) / 2)
-    trim_box = trim_cell.dbbox()
-    tx = snap5(caps_box.right + ARRAY_GAP - trim_box.left)
-    trim = Placed(top, trim_cell, tx, 0.0, trim_pins)
-    trim_box = trim_box.moved(tx, 0.0)
-    trim_ring = shape_under_pin(trim, "vss")
 
-    # the array nets cross under the switch rows in a channel of three levels
-    channel = [snap5(caps_box.top + 0.85 + CHANNEL_PITCH * k) for k in range(3)]
+    # the array nets cross under the switch rows in a channel of three levels, with a vss
+    # shield between the bottom plates and the summing nodes
+    bottom_level = snap5(caps_box.top + 0.85)
+    shield_y = bottom_level + SHIELD_GAP
+    channel = [bottom_level, shield_y + SHIELD_GAP, shield_y + SHIELD_GAP + CHANNEL_PITCH]
     level = {"botp": 0, "botn": 0, "sump": 1, "sumn": 1, "topn": 2, "topp": 2}
     rows_y = snap5(channel[-1] + ROWS_ABOVE)
     ring_n, ring_p = rows.rings
@@ -219,22 +219,35 @@ def build(layout):
     rows_x = snap5(axis - (rows.bottom_x["botp"] + rows.bottom_x["botn"]) / 2)
     sw = Placed(top, rows.cell, rows_x, rows_y)
     sw_box = rows.cell.dbbox().moved(rows_x, rows_y)
+
+    ota_box = ota_cell.dbbox()
+    ota_x = snap5(axis - OTA_SHIFT)
+    ota_y = snap5(sw_box.top + OTA_GAP - ota_box.bottom)
+    ota = Placed(top, ota_cell, ota_x, ota_y)
+    ota_box = ota_box.moved(ota_x, ota_y)
+
+    # the trim array is flipped, so that its trunks end at its foot, next to the trim rows
+    trim_cell.transform(db.Trans(db.Trans.M0))
+    trim_pins = {net: (metal, (x0, -y1, x1, -y0)) for net, (metal, (x0, y0, x1, y1)) in trim_pins.items()}
+    trim_box = trim_cell.dbbox()
+    rows_box = trim_rows.cell.dbbox()
+    trim_rows_y = snap5(sw_box.top + OTA_GAP - rows_box.bottom)
+    tx = snap5(ota_box.right + TRIM_GAP - trim_box.left)
+    ty = snap5(trim_rows_y + rows_box.top + TRIM_ABOVE - trim_box.bottom)
+    trim = Placed(top, trim_cell, tx, ty, trim_pins)
+    trim_box = trim_box.moved(tx, ty)
+    trim_ring = shape_under_pin(trim, "vss")
     # the trim rows start right of the innermost trim trunk
     bn0 = trim.pins["bn0"][1]
     trim_rows_x = snap5(bn0[2] + TRIM_ROWS_GAP - trim_rows.rings[0][0])
-    tsw = Placed(top, trim_rows.cell, trim_rows_x, rows_y)
-    tsw_box = trim_rows.cell.dbbox().moved(trim_rows_x, rows_y)
-
-    ota_box = ota_cell.dbbox()
-    ota_y = snap5(sw_box.top + OTA_GAP - ota_box.bottom)
-    ota = Placed(top, ota_cell, axis, ota_y)
-    ota_box = ota_box.moved(axis, ota_y)
+    tsw = Placed(top, trim_rows.cell, trim_rows_x, trim_rows_y)
+    tsw_box = rows_box.moved(trim_rows_x, trim_rows_y)
 
     def line_y(net):
         return rows_y + rows.pin_y[net]
 
     def trim_line_y(net):
-        return rows_y + trim_rows.pin_y[net]
+        return trim_rows_y + trim_rows.pin_y[net]
 
     sw_left, sw_right = rows_x + rows.edges[0], rows_x + rows.edges[1]
     tsw_left, tsw_right = trim_rows_x + trim_rows.edges[0], trim_rows_x + trim_rows.edges[1]
@@ -271,12 +284,20 @@ def build(layout):
             stack(top, x, y, "met3", "met4")
             line(x, tsw_left, y)
 
-    # nets the two switch cells share run straight across
-    for net in switches.SHARED_SLOTS:
-        line(sw_right, tsw_left, line_y(net))
+    # nets the two switch cells share climb on met3 right of the trim rows
+    column_x = snap5(max(tsw_right, trim_box.right) + 1.5)
+    shared = sorted(switches.SHARED_SLOTS, key=switches.SHARED_SLOTS.get)
+    for k, net in enumerate(shared):
+        x = column_x + CLIMB_PITCH * k
+        low, high = line_y(net), trim_line_y(net)
+        line(sw_right, x, low)
+        line(tsw_right, x, high)
+        path(top, "met3", [(x, low), (x, high)], width=0.4)
+        stack(top, x, low, "met3", "met4")
+        stack(top, x, high, "met3", "met4")
 
-    # bridge nodes: met5 over the trim rows to the trunks, xn above xp so they do not cross
-    right_edge = snap5(trim_box.right + 3.5)
+    # bridge nodes: met5 over the trim rows up to the trunks, xp above xn so they do not cross
+    right_edge = snap5(column_x + CLIMB_PITCH * len(shared) + 2.5)
     for net in ("xp", "xn"):
         metal, x, width, y_top = trunk(trim, net)
         y = trim_line_y(net)
@@ -294,6 +315,8 @@ def build(layout):
         line(left_edge, sw_left, line_y(net))
     for net in ("trim%d" % bit for bit in range(6)):
         line(tsw_right, right_edge, trim_line_y(net))
+    # vcmx runs on over topn's channel wire, as its port line runs over topp's
+    line(sw_right, trunk(caps, "topn")[1], line_y("vcmx"))
 
     # amplifier outputs: from the trunk's pin line on met5 to the amplifier's bottom plate
     turn_y = snap5(sw_box.top + OTA_GAP / 2)
@@ -344,38 +367,50 @@ def build(layout):
     tie_y = snap5(line_y("atestn_r") + 4.0)
     rect(top, "met1", ring_right - 0.3, tie_y - 0.3, sw_left + 0.7, tie_y + 0.3)
 
-    # vss: switch rings onto the array rings, the resistor ring down to the main array's ring,
-    # the two array rings along the bottom, the amplifier down the axis
-    for placed, rowcell, ring in ((sw, rows, caps_ring), (tsw, trim_rows, trim_ring)):
-        outer = rowcell.rings[0]
-        for fraction in (0.2, 0.5, 0.8):
-            x = snap5(placed.x + outer[0] + fraction * (outer[2] - outer[0]))
-            y_ring = ring.top - 0.75
-            rect(top, "met1", x - 0.2, y_ring, x + 0.2, placed.y + outer[1] + 0.2)
-            stack(top, x, y_ring, "met1", "met3")
+    # vss: the main switch ring onto the main array's ring, the array's ring to the left edge,
+    # the amplifier down to it; the trim rows' ring up to the trim array's, and that one across
+    # to the amplifier
+    outer = rows.rings[0]
+    for fraction in (0.2, 0.5, 0.8):
+        x = snap5(sw.x + outer[0] + fraction * (outer[2] - outer[0]))
+        y_ring = caps_ring.top - 0.75
+        rect(top, "met1", x - 0.2, y_ring, x + 0.2, sw.y + outer[1] + 0.2)
+        stack(top, x, y_ring, "met1", "met3")
     y_strap = caps_ring.bottom + 0.75
-    trim_y = trim_ring.bottom + 0.75
     for x in (caps_ring.left + 0.75, caps_ring.right - 0.75):
         stack(top, x, y_strap, "met3", "met4")
-    stack(top, trim_ring.left + 0.75, trim_y, "met3", "met4")
-    path(top, "met4", [(left_edge, y_strap), (trim_ring.left + 0.75, y_strap), (trim_ring.left + 0.75, trim_y)])
+    path(top, "met4", [(left_edge, y_strap), (caps_ring.right - 0.75, y_strap)])
     placed_ports["vss"] = ("met4", left_edge + 0.2, y_strap)
-    _, ax, ay = ota.access("vss", (axis - 6.0, ota_box.bottom))
+    # the drop runs down the switch stack's centre, clear of either side's spines
+    _, ax, ay = ota.access("vss", (axis, ota_box.bottom))
     stack(top, ax, ay, ota.labels["vss"][0], "met5")
     stack(top, ax, caps_ring.top - 0.75, "met3", "met5")
     path(top, "met5", [(ax, ay), (ax, caps_ring.top - 0.75)])
+    shield_ends = [trunk(caps, net)[1] for net in level]
+    path(top, "met4", [(min(shield_ends), shield_y), (max(shield_ends), shield_y)], width=CHANNEL_WIDTH)
+    path(top, "met4", [(ax, shield_y), (ax, caps_ring.top - 0.75)], width=CHANNEL_WIDTH)
+    _, vx, vy = tsw.access("vss", (tsw_left + 6.0, tsw_box.bottom))
+    stack(top, vx, vy, tsw.labels["vss"][0], "met5")
+    stack(top, vx, trim_ring.bottom + 0.75, "met3", "met5")
+    path(top, "met5", [(vx, vy), (vx, trim_ring.bottom + 0.75)])
+    _, ax, ay = ota.access("vss", (ota_box.right, trim_box.bottom + 35.0))
+    stack(top, ax, ay, ota.labels["vss"][0], "met5")
+    stack(top, trim_ring.left + 0.75, ay, "met3", "met5")
+    path(top, "met5", [(ax, ay), (trim_ring.left + 0.75, ay)])
 
-    # vdd: a met1 strap between the two switch rings, fed from the amplifier down the right side
+    # vdd: from the amplifier down over the trim array and the trim rows, picking up the trim
+    # rows' ring, to a met1 strap onto the main switch ring
     strap_y = snap5(rows_y + ring_p[3] - 18.0)
-    rect(top, "met1", sw_right - 1.0, strap_y - 0.5, tsw_left + 1.0, strap_y + 0.5)
-    _, sx, _, _ = trunk(caps, "sumn")
-    _, ax, ay = ota.access("vdd", (ota_box.right, ota_y + 60.0))
-    stack(top, ax, ay, ota.labels["vdd"][0], "met5")
+    _, sx, _, _ = trunk(caps, "sump")
+    rect(top, "met1", sw_right - 1.0, strap_y - 0.5, sx + 1.0, strap_y + 0.5)
     stack(top, sx, strap_y, "met1", "met5")
+    _, ax, ay = ota.access("vdd", (ota_box.right, trim_box.top - 8.0))
+    stack(top, ax, ay, ota.labels["vdd"][0], "met5")
     path(top, "met5", [(ax, ay), (sx, ay), (sx, strap_y)])
-    vdd_y = snap5(tsw_box.top + 3.0)
-    path(top, "met5", [(sx, vdd_y), (right_edge - 0.8, vdd_y)])
-    placed_ports["vdd"] = ("met5", right_edge - 1.0, vdd_y)
+    _, vx, vy = tsw.access("vdd", (sx, tsw_box.top))
+    stack(top, vx, vy, tsw.labels["vdd"][0], "met5")
+    path(top, "met5", [(vx, vy), (sx, vy)])
+    placed_ports["vdd"] = ("met5", sx, strap_y + 2.0)
 
     # the amplifier's gates on met5 pads above their spines, for the level above
     for name, net in OTA_PORTS.items():
@@ -385,17 +420,26 @@ def build(layout):
         rect(top, "met5", ax - 1.05, ay - 1.05, ax + 1.05, ay + 1.05)
         placed_ports[net] = ("met5", ax, ay)
 
-    # the trim bridge units' bottom plates are Cs1's top plates
+    # The trim bridge units' bottom plates are Cs1's top plates, and both run down the right
+    # edge: topn to its trunk's foot, topp to the exit of its lowest bus. A top plate swings from
+    # vcmx to the summing node's common mode, so its wiring to quiet nets must match the other
+    # side's, and the two routes are kept about as long. topp passes under the bridge nodes on met4.
+    outside = snap5(right_edge + 2.5)
+    metal, px, py = pin_point(trim, "topn")
+    stack(top, px, py, metal, "met5")
+    trunk_x = trunk(caps, "topn")[1]
+    end = shape_under_pin(caps, "topn").bottom + 0.8
+    path(top, "met5", [(px, py), (outside, py), (outside, end), (trunk_x, end)])
+    outside += 3.2
     metal, px, py = pin_point(trim, "topp")
-    stack(top, px, py, metal, "met5")
-    _, (tx0, ty0, tx1, ty1) = caps.pins["topp"]
-    path(top, "met5", [(px, py), (px, ty1 - 0.8), ((tx0 + tx1) / 2, ty1 - 0.8)])
-    metal, px, py = pin_point(trim, "topn", "bottom")
-    stack(top, px, py, metal, "met5")
-    _, (tx0, ty0, tx1, ty1) = caps.pins["topn"]
-    under = min(caps_box.bottom, trim_box.bottom) - BELOW
-    trunk_x = (tx0 + tx1) / 2
-    path(top, "met5", [(px, py), (px, under), (trunk_x, under), (trunk_x, shape_under_pin(caps, "topn").bottom)])
+    stack(top, px, py, metal, "met4")
+    path(top, "met4", [(px, py), (outside, py)], width=CHANNEL_WIDTH)
+    stack(top, outside, py, "met4", "met5")
+    _, (x0, y0, x1, y1) = caps.pins[("topp", "exit")]
+    exit_y = (y0 + y1) / 2
+    stack(top, outside, exit_y, "met4", "met5")
+    path(top, "met5", [(outside, py), (outside, exit_y)])
+    path(top, "met4", [(x0, exit_y), (outside, exit_y)], width=y1 - y0)
 
     # ports with no device get a stub at the left edge
     for k, net in enumerate(("p1db", "p2db")):
@@ -423,9 +467,9 @@ def res_cell_label_y(layout, cell, net):
     return labels_of(layout, cell)[net][2]
 
 
-def pin_point(placed, net, where="top"):
+def pin_point(placed, net):
     metal, (x0, y0, x1, y1) = placed.pins[net]
-    return metal, (x0 + x1) / 2, (y1 - 0.8 if where == "top" else y0 + 0.8)
+    return metal, (x0 + x1) / 2, (y0 + y1) / 2
 
 
 def shape_under_pin(placed, net):

@@ -57,7 +57,8 @@ class RowCell:
     """islands in stacks, each stack with a spine channel either side, pins on met4 at the edges
     or on met3 under the first stack"""
 
-    def __init__(self, layout, name, stacks, pins, slots=None, sides=None, order=None, bottom=None):
+    def __init__(self, layout, name, stacks, pins, slots=None, sides=None, order=None, bottom=None,
+                 channel_order=None):
         self.layout = layout
         self.name = name
         self.stacks = stacks
@@ -67,6 +68,8 @@ class RowCell:
         self.sides = sides or {}
         # spines nearest their stack first; the rest follow by name
         self.order = order or []
+        # the same for one channel, keyed by (stack, side)
+        self.channel_order = channel_order or {}
         # pins whose spine in the first stack leaves through the bottom of the cell
         self.bottom = bottom or set()
 
@@ -82,7 +85,7 @@ class RowCell:
         if channels is None:
             return []
         nets = channels.get((index, side), [])
-        rank = {net: k for k, net in enumerate(self.order)}
+        rank = {net: k for k, net in enumerate(self.channel_order.get((index, side), self.order))}
         return sorted(nets, key=lambda net: (rank.get(net, len(rank)), net))
 
     def draw(self, layout, channels):
@@ -277,26 +280,26 @@ def int1_stacks():
         "n": [
             (device(n, 11.25, 0.15, "inp", "samp", "botp"), device(n, 11.25, 0.15, "inn", "samp", "botn")),
             (device(n, 11.25, 0.15, "vrefn", "dn", "botp"), device(n, 11.25, 0.15, "vrefn", "up", "botn")),
-            (device(n, 11.25, 0.15, "vcmx", "p1", "topn"), device(n, 11.25, 0.15, "vcmx", "p1", "topp")),
-            (device(n, 11.25, 0.15, "sump", "p2", "topn"), device(n, 11.25, 0.15, "sumn", "p2", "topp")),
+            (device(n, 11.25, 0.15, "vcmx", "p1", "topp"), device(n, 11.25, 0.15, "vcmx", "p1", "topn")),
+            (device(n, 11.25, 0.15, "sumn", "p2", "topp"), device(n, 11.25, 0.15, "sump", "p2", "topn")),
         ],
         "p": [
             (device(p, 26.25, 0.35, "inp", "sampb", "botp"), device(p, 26.25, 0.35, "inn", "sampb", "botn")),
             (device(p, 26.25, 0.35, "vrefp", "upb", "botp"), device(p, 26.25, 0.35, "vrefp", "dnb", "botn")),
-            (device(p, 26.25, 0.35, "vcmx", "p1b", "topn"), device(p, 26.25, 0.35, "vcmx", "p1b", "topp")),
-            (device(p, 26.25, 0.35, "sump", "p2b", "topn"), device(p, 26.25, 0.35, "sumn", "p2b", "topp")),
+            (device(p, 26.25, 0.35, "vcmx", "p1b", "topp"), device(p, 26.25, 0.35, "vcmx", "p1b", "topn")),
+            (device(p, 26.25, 0.35, "sumn", "p2b", "topp"), device(p, 26.25, 0.35, "sump", "p2b", "topn")),
         ],
     }
     reset = {
         "n": [
             (device(n, 4, 0.15, "outm", "rst", "outp"), device(n, 4, 0.15, "sumn", "rst", "sump")),
-            (device(n, 4, 0.15, "vcmx", "rst", "sump"), device(n, 4, 0.15, "vcmx", "rst", "sumn")),
+            (device(n, 4, 0.15, "vcmx", "rst", "sumn"), device(n, 4, 0.15, "vcmx", "rst", "sump")),
             (device(n, 2, 0.15, "vcmr", "cal", "botp"), device(n, 2, 0.15, "vcmr", "cal", "botn")),
             (device(n, 1, 0.15, "atestp_r", "cal", "outp"), device(n, 1, 0.15, "atestn_r", "cal", "outm")),
         ],
         "p": [
             (device(p, 8, 0.35, "outm", "rstb", "outp"), device(p, 8, 0.35, "sumn", "rstb", "sump")),
-            (device(p, 8, 0.35, "vcmx", "rstb", "sump"), device(p, 8, 0.35, "vcmx", "rstb", "sumn")),
+            (device(p, 8, 0.35, "vcmx", "rstb", "sumn"), device(p, 8, 0.35, "vcmx", "rstb", "sump")),
             (device(p, 4, 0.35, "vcmr", "calb", "botp"), device(p, 4, 0.35, "vcmr", "calb", "botn")),
             (device(p, 2, 0.35, "atestp_r", "calb", "outp"), device(p, 2, 0.35, "atestn_r", "calb", "outm")),
         ],
@@ -369,26 +372,36 @@ TRIMDAC_PINS = (["trim%d" % bit for bit in range(6)] + ["bp%d" % bit for bit in 
                 ["xp", "xn", "p1", "p1b", "p2", "p2b", "vrefp", "vrefn", "vcmr", "vdd", "vss"])
 
 
-# Pin lines share one grid in both cells, so that the nets they share run straight across.
+# Pin lines share one grid in both cells, and a shared net has the same slot in each.
 # The array nets come first and the clocks last, away from the summing nodes.
 SHARED_SLOTS = {"vcmr": 10, "vrefn": 11, "vrefp": 12, "p1": 21, "p1b": 22, "p2": 23, "p2b": 24}
-INT1_SLOTS = dict(SHARED_SLOTS, botp=0, botn=1, outp=2, outm=3, sump=4, sumn=5, vcmx=9, inp=13,
-                  inn=14, atestp_r=15, atestn_r=16, cal=17, rst=18, dout=19, doutb=20, p1d=25, p2d=26)
-INT1_SIDES = dict({net: "both" for net in SHARED_SLOTS}, outm="right")
+# The summing nodes' lines sit between quiet lines, away from the bottom plates and the outputs,
+# and quiet lines lie next to the channel under the cell.
+INT1_SLOTS = dict(SHARED_SLOTS, vcmx=0, botp=1, outp=2, outm=3, botn=4, inp=5, inn=6, sump=7, sumn=8,
+                  atestp_r=13, atestn_r=14, cal=15, rst=16, dout=17, doutb=18, p1d=25, p2d=26)
+INT1_SIDES = dict({net: "both" for net in SHARED_SLOTS}, outm="right", vcmx="both")
 # the array nets leave the switch stack downwards, mirrored about its centre
 INT1_BOTTOM = {"botp", "botn", "sump", "sumn", "topp", "topn"}
-# quiet nets flank the summing nodes, and the clocks keep to the far side of each channel
-INT1_ORDER = ["botp", "botn", "sump", "sumn", "topn", "topp", "vcmx", "vcmr", "vrefp", "vrefn",
-              "inp", "inn", "outp", "outm", "atestp_r", "atestn_r"]
+# Summing nodes and top plates sit nearest the devices and next to quiet nets; a bottom plate's
+# spine lies beyond them, so that its channel wire below the cell crosses none of them.
+INT1_ORDER = ["sump", "sumn", "topp", "topn", "inp", "inn", "vcmx", "vrefp", "vrefn", "botp", "botn",
+              "vcmr", "p2", "p2b", "p1", "p1b", "outp", "outm", "atestp_r", "atestn_r"]
+# The right channels have few quiet nets, since the shared tracks leave on the left: botn keeps
+# beyond its own gates there.
+INT1_CHANNEL_ORDER = {(0, "right"): ["sump", "topn", "inn", "dnb", "up", "botn"],
+                      (1, "left"): ["sumn", "vcmx", "vcmr", "atestp_r", "botp", "outp", "outm"],
+                      (1, "right"): ["sumn", "sump", "atestn_r", "outm", "botn"]}
 # xp and xn keep 4 um apart for their via4 pads at the right edge
 TRIMDAC_SLOTS = dict(SHARED_SLOTS, **{"bn%d" % bit: bit for bit in range(5)},
                      **{"bp%d" % bit: 5 + bit for bit in range(5)},
-                     **{"trim%d" % bit: 13 + bit for bit in range(6)}, xp=27, xn=31)
-TRIMDAC_SIDES = dict({"trim%d" % bit: "right" for bit in range(6)}, xp="right", xn="right")
+                     **{"trim%d" % bit: 13 + bit for bit in range(6)}, xn=27, xp=31)
+TRIMDAC_SIDES = dict({"trim%d" % bit: "right" for bit in range(6)}, xp="right", xn="right",
+                     **{net: "right" for net in SHARED_SLOTS})
 
 
 def int1_rows(layout, name="legrim_int1_switches"):
-    rows = RowCell(layout, name, int1_stacks(), INT1_PINS, INT1_SLOTS, INT1_SIDES, INT1_ORDER, INT1_BOTTOM)
+    rows = RowCell(layout, name, int1_stacks(), INT1_PINS, INT1_SLOTS, INT1_SIDES, INT1_ORDER, INT1_BOTTOM,
+                   INT1_CHANNEL_ORDER)
     rows.cell = rows.build()
     return rows
 
