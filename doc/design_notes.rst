@@ -133,4 +133,4 @@ Clock lines beside the summing nodes
    The first switch cell coupled sampb to sumn by 4.9 fF and cal to sump by 1.6 fF. Spines in each channel were sorted by name, which put clocks next to the summing nodes, and the summing nodes' pin lines crossed the decode stack. The summing nodes now have quiet nets beside them and leave from the bottom of the switch stack, and the couplings are 0.13, 0.12 and 0.35 fF.
 
 Charge transfer short on the extraction
-   The 0.48 V step of int1_step reached 0.4% less than the ideal charge transfer on the extracted integrator, against 6e-5 on the schematic, while the settling error 180 ns into phase 2 stayed at 1.7e-6 (``signoff sim signoff/legrim.toml int1_step --corner tt``). The extraction couples each Cs1 bottom plate to the other side's summing node (botp to sump 18.9 fF, botn to sumn 16.6 fF), each summing node to its own output in parallel with Ci1 (about 30 fF each) and each top plate to the other side's output (about 14 fF). These wiring capacitances change the ratio that sets a1.
+   The 0.48 V step of int1_step reached 0.4% less than the ideal charge transfer on the extracted integrator, against 6e-5 on the schematic, while the settling error 180 ns into phase 2 stayed at 1.7e-6 (``signoff sim signoff/legrim.toml int1_step --corner tt``). The extraction couples each Cs1 bottom plate to the other side's summing node (botp to sump 18.9 fF, botn to sumn 16.6 fF), each summing node to its own output in parallel with Ci1 (about 30 fF each) and each top plate to the other side's output (about 14 fF). These wiring capacitances change the ratio that sets a1. Each array row now holds one side's Cs1 and Ci1, so no tab crosses the other side's buses, and a vss shield separates the bottom plates from the summing nodes under the switch rows. A compacted floorplan then raised the error from 3.5e-4 to 8.3e-4 with the ratio unchanged: each top plate swings from vcmx to the summing-node common mode every phase 2, so a difference in the top plates' wiring to quiet nets (topp carried about 40 fF more than topn) becomes a differential error. The bridge routes are now of equal length and the top plates' wiring to quiet nets is 80 against 79 fF. The step error is 1.9e-4 at tt.
