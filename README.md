@@ -86,9 +86,9 @@ The planted Ahuja fault (capacitors tied to the opposite side's cascode source) 
 
 ![legrim_int1](doc/legrim_int1.png)
 
-legrim_int1 is drawn by `layout/legrim_int1.py`, which places the cells of `layout/ota1.py` (OTA1 and its CMFB), `layout/switches.py` (the switch and decode rows of the integrator and the trim DAC) and `layout/arrays.py` (the Cs1 and Ci1 array, the trim DAC's array and the atest resistors), with the kit's devices drawn by `layout/devices.py`. Devices are placed by hand and wired point to point. The input pair, the PMOS loads and the sinks are folded into rows of two-finger units in common-centroid order with a dummy finger at each row end, inside guard rings. The 28 units of Cs1 and Ci1 share one 4 × 7 array with the centroids of all four groups on one point and a ring of 26 shorted dummies, and the 62 trim units sit in their own array with a dummy ring and the bridge units in its corners. The OTA gates (ota_inp, ota_inm) and the summing nodes (sump, sumn) are separate pins, which legrim_modulator joins, so the OTA benches break the loop at the cell boundary on the extraction too. The picture is drawn by `make picture`.
+legrim_int1 is drawn by `layout/legrim_int1.py`, which places the cells of `layout/ota1.py` (OTA1 and its CMFB), `layout/switches.py` (the switch and decode rows of the integrator and the trim DAC) and `layout/arrays.py` (the Cs1 and Ci1 array, the trim DAC's array and the atest resistors), with the kit's devices drawn by `layout/devices.py`. Devices are placed by hand and wired point to point. The input pair, the PMOS loads and the sinks are folded into rows of two-finger units in common-centroid order with a dummy finger at each row end, inside guard rings. The 28 units of Cs1 and Ci1 share one 4 × 7 array with the centroids of all four groups on one point and a ring of 26 shorted dummies. Each row of the array holds one side's units, so no plate's tab crosses the other side's buses, and the top plates' wiring is matched between the sides, because a top plate swings from vcmx to the summing-node common mode every phase 2. The 62 trim units sit in their own array beside the amplifier, with a dummy ring and the bridge units in its corners. The OTA gates (ota_inp, ota_inm) and the summing nodes (sump, sumn) are separate pins, which legrim_modulator joins, so the OTA benches break the loop at the cell boundary on the extraction too. The picture is drawn by `make picture`.
 
-`signoff/legrim_int1.toml` holds the drawn cell: DRC in the kit's KLayout deck and in Magic, LVS against `circuits/legrim_int1.spice` with its children, the capacitance extraction that every other bench simulates, the first OTA's phase margin on the extraction, and the planted layout fault (a Ci1 unit wired to the wrong side), which must fail LVS. The cell is 296.6 × 385.9 µm, 114,459 µm².
+`signoff/legrim_int1.toml` holds the drawn cell: DRC in the kit's KLayout deck and in Magic, LVS against `circuits/legrim_int1.spice` with its children, the capacitance extraction that every other bench simulates, the first OTA's phase margin on the extraction, and the planted layout fault (a Ci1 unit wired to the wrong side), which must fail LVS. The cell is 224.3 × 415.7 µm, 93,252 µm².
 
 ## Using it
 
