@@ -11,7 +11,9 @@ xsinkrep vrep vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 p
 * pmos load and cascode replicas
 xloadbp loadbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one finger of the stage 1 load, 5 ua
 xcascbp vbp vcp loadbp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ one finger of the stage 1 cascode
-xdropcp vdd sourcecp vss sky130_fd_pr__res_high_po_0p69 l=117  $ 55 kohm sets the load vds near 0.27 v
+* a triode device under the cascode gate sets the load vds, so it follows the transistors.
+* a poly drop moved it by 90 mv over the resistor corners, more than the 75 mv window at ff.
+xdropcp sourcecp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ w/l 1.6 centres the load and cascode margins at fast_hot
 xdiodecp vcp vcp sourcecp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ one finger of the stage 1 cascode
 
 * second-stage replica
