@@ -101,6 +101,10 @@ bcmfb2 cmfbdc2 0 v=v(vbl)+(v(outp)+v(outm))/2-v(vcmr)
 * plates that a static network leaves floating
 .option rshunt=1e12
 
+* the operating point has a false solution with vcmx below ground, where the top-plate switches
+* conduct into the summing nodes' dc path, so the solver starts from vcmx near its level
+.nodeset v(vcmx)=1
+
 .control
 
 * phase-2 operating point, headroom and differential output

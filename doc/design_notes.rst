@@ -16,7 +16,10 @@ OTA2 output common mode high in phase 2
    OTA2's output common mode sat 35 to 42 mV above vcmr at the end of phase 2 at fast_hot. Its CMFB capacitors had been halved with its loads while its CMFB switches had not, so the common-mode loop was too weak to hold the phase-2 level. They are now equal to OTA1's, and the error is 6 to 12 mV.
 
 Load Vds set by a poly drop
-   At ff with high resistors and capacitors the PMOS cascode had 27 mV above Vdsat and start-up took 41 cycles. The stack has only vdd less the second-stage VGS (about 0.51 V at ff), and the poly drop that sets the load's Vds moves by about ±45 mV over the resistor corners. A larger drop (62 kΩ) put the cascode in triode at that crossing and cost 0.2 dB below the gain limit, so 55 kΩ was kept. The case is on the pending list.
+   At ff with high resistors and capacitors, 1.98 V and 85 °C, the PMOS cascode had 25 mV above Vdsat. The stack has only vdd less the second-stage VGS (about 0.52 V at ff), the load and the cascode need about 0.19 and 0.15 V of it, and the poly drop that set the load's Vds moved by about 90 mV between the resistor corners, more than the 75 mV window. A larger drop (62 kΩ) put the cascode in triode at that crossing. The drop is now a PMOS in triode (4.8/3 µm) with its gate on the cascode gate, whose Vds is 0.306 V at both resistor corners. The least stack margin over the sign-off corners and the five crossings is now 66 mV (slow_cold, NMOS cascode), and OTA1's gain falls by up to 3.5 dB, to 79.7 dB at slow_cold (``signoff sim signoff/legrim.toml ota1_ac`` and the sweeps configuration's corners). Start-up at that crossing was 8 cycles before and after the change on the extracted integrator, so an earlier figure of 41 cycles came from the schematic with its estimated wire loads.
+
+False operating point at 0.85 V input common mode
+   ota1_ac printed no figures at an input common mode of 0.85 V at slow_cold and at the ff, 1.62 V, 85 °C crossing: the loop gain was below 1 at the lowest frequency. The solver had found an operating point with vcmx near -0.5 V, where the top-plate NMOS switches conduct with their gates at 0 V and carry the vcmx branch's current into the bench's DC path on the summing node. The bench now starts the solver with vcmx at 1 V (a nodeset), and the row reads 66 mV of least headroom at slow_cold.
 
 PMOS load headroom at fast_hot
    The stage-1 PMOS load read -0.01 V of Vds - Vdsat at fast_hot. The LVT stack had too little voltage, because VGS of the second-stage driver was only 0.41 V there. The PMOS cascode was widened to 80 µm, the driver runs at about 0.3 V overdrive instead of 0.2 V, and the vcp drop resistor was raised to 55 kΩ. The least margin is now 57 mV, at the ff, 85 °C, 1.62 V crossing.
