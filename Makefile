@@ -58,15 +58,15 @@ spectrum: setup
 	$(SIGNOFF) sim sweeps/legrim_sweeps.toml spectrum --corner tt 2>&1 | tee build/spectrum.log
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives
-# a bench's runs share its folder under build/signoff, so one bench never runs twice at once
+# each run keeps its own folder under build/crossings for the table
 CROSSING_BENCHES := ota1_ac ota2_ac comparator_tran clkgen_tran startup int1_step trim_cal_sweep
 CROSSING_CORNERS := slow_cold fast_hot_low_supply fast_cold_high_supply slow_low_passives fast_high_passives
 crossings: setup
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do echo $$bench; done | xargs -P 4 -I BENCH sh -c \
 	  'for corner in $(CROSSING_CORNERS); do $(SIGNOFF) sim sweeps/legrim_sweeps.toml BENCH --corner $$corner \
-	   > build/crossings/BENCH.$$corner.log 2>&1; echo "BENCH $$corner exit $$?"; done'
-	@grep -h -E "^[a-z0-9_]+ [a-z_]+: |^row " build/crossings/*.log
+	   --out build/crossings/BENCH.$$corner > build/crossings/BENCH.$$corner.log 2>&1; echo "BENCH $$corner exit $$?"; done'
+	$(PYTHON) -m legrim.crossings build/crossings
 
 clean:
 	rm -rf build
