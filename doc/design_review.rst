@@ -41,7 +41,7 @@ The plan was reviewed against the specification before design work, by working c
      - A sign-only search truncates, so the residual reaches a whole step, and 5 fF MIM units move the step by 25% over corners.
      - serious
      - The final magnitude is compared with its neighbour and the smaller drift is kept, units are 20 fF or more, and out of range is decided at magnitude 31.
-     - The trim search's unit tests (``tests/test_trim.py``). An offset of ±15.6 mV is trimmed to magnitude 31 within half a 0.5 mV step, so the search reports it as beyond full scale rather than out of range; ±20 mV is out of range at every step. The code sweep of the extracted DAC at slow_cold and fast_hot is pending (it needs the drawn core).
+     - The trim search's unit tests (``tests/test_trim.py``). An offset of ±15.6 mV is trimmed to magnitude 31 within half a 0.5 mV step, so the search reports it as beyond full scale rather than out of range; ±20 mV is out of range at every step. The code sweep of the drawn DAC's extraction (``trim_cal_sweep``) runs at slow_cold and fast_hot. It reads 3.4% at slow_cold and 12.3% at fast_hot against 10%, which is on the pending list.
    * - 7
      - Input devices sized for flicker noise put about 2 pF on each summing node, so β falls to 0.56 and the slew current must also charge the Ahuja capacitor.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed against the specification before design work, by working c
      - The ±50 mV input common-mode tolerance moves the summing node by the same amount and takes it from the tail or the input device.
      - minor
      - 100 mV margins on both devices.
-     - Pending: a bitstream run at slow_cold with input common modes of 0.75 and 0.85 V, printing the stack's Vds - Vdsat.
+     - The rows ``input_cm_bitstream`` (bitstream mean at x = +0.5) and ``input_cm_headroom`` (least Vds - Vdsat of OTA1's stack in ota1_ac, with the summing node where Cs1's charge balance puts it) at slow_cold with input common modes of 0.75 and 0.85 V.
    * - 12
      - 24 extracted bitstream runs and the trim row's samples take 170 to 270 CPU-minutes, against a budget of 110.
      - serious
@@ -81,12 +81,12 @@ The plan was reviewed against the specification before design work, by working c
      - The phase-margin benches build the integrator's load from schematic capacitors, so the extracted array wiring and atest routing of legrim_int1 (about 0.2 pF an output, 14% of the frozen load) are missing, and 55.5° on the bench is about 52° in silicon.
      - serious
      - Once legrim_int1 is drawn, the three ota1_ac networks are built from the extracted legrim_int1 with the loop broken at the legrim_ota1 cell boundary.
-     - ota1_ac, ota2_ac and noise instantiate legrim_int1 and legrim_int2 and break the loop between their ports ota_inp/ota_inm and the summing nodes, so the same decks simulate the extracted legrim_int1 once it is drawn. The extracted run is pending with the drawn core.
+     - ota1_ac, ota2_ac and noise instantiate legrim_int1 and legrim_int2 and break the loop between their ports ota_inp/ota_inm and the summing nodes, so the same decks simulate the extracted legrim_int1 once it is drawn. legrim_int1 is drawn, and ota1_ac runs on its extraction in the sign-off run and in the drawn cell's own configuration.
    * - 15
      - In every network the summing node reaches the outputs only through capacitors, so a bench that breaks only the AC loop leaves the differential output at A0 times the offset, and 0.2 mV of offset rails an output.
      - serious
      - A DC-only path (a 1e15 H inductor from a bench source) holds each summing node at vcmx less a hundredth of the differential output.
-     - ota1_ac and ota2_ac print the differential output and every stack device's Vds - Vdsat at the phase-2 operating point. The runs on the extracted core and on a mismatch seed are pending with the drawn core.
+     - ota1_ac and ota2_ac print the differential output and every stack device's Vds - Vdsat at the phase-2 operating point, on the extracted first integrator. The stack devices are found in ngspice's show table by their connections, so the extraction's device names serve. A run on a mismatch seed is not made.
    * - 16
      - Driven through legrim_ctrl, a read is 123 cycles and temperature cannot change inside a transient, so a trim sample is about 1450 cycles and the 18 samples about 420 CPU-minutes.
      - serious
