@@ -1,0 +1,154 @@
+Crossings
+=========
+
+The sign-off corners pair slow transistors with a low supply and high resistors and capacitors, and fast transistors with a high supply and low ones. Each block's shortest bench was also run where the specification's ranges cross those pairings. The corners are defined in ``sweeps/legrim_sweeps.toml``, and ``make crossings`` runs the benches and prints the table below. The first integrator is simulated from its extraction in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -40 °C
+     - high
+   * - fast_hot_low_supply
+     - ff
+     - 1.62 V
+     - 85 °C
+     - low
+   * - fast_cold_high_supply
+     - ff
+     - 1.98 V
+     - -40 °C
+     - low
+   * - slow_low_passives
+     - ss
+     - 1.62 V
+     - 85 °C
+     - low
+   * - fast_high_passives
+     - ff
+     - 1.98 V
+     - -40 °C
+     - high
+
+Results
+-------
+
+The figures come from ``make crossings`` at commit 3c2a00e. The runs of clkgen_tran, ota1_ac, ota2_ac, int1_step and startup were repeated with each run's folder kept, because the first pass printed only part of their figures. trim_cal_sweep ran at slow_cold and fast_hot_low_supply only, and its three other crossings were stopped unrun to leave the machine to the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - slow_cold
+     - fast_hot_low_supply
+     - fast_cold_high_supply
+     - slow_low_passives
+     - fast_high_passives
+   * - ota1_ac
+     - DC gain (dB)
+     - 79.7
+     - 70.4
+     - 81.3
+     - 78.5
+     - 81.3
+   * - ota1_ac
+     - phase margin (°)
+     - 69.0
+     - 65.5
+     - 66.4
+     - 66.8
+     - 69.5
+   * - ota1_ac
+     - least stack Vds - Vdsat (mV)
+     - 66
+     - 72
+     - 102
+     - 94
+     - 101
+   * - ota2_ac
+     - phase margin (°)
+     - 68.0
+     - 65.3
+     - 66.7
+     - 66.8
+     - 67.3
+   * - ota2_ac
+     - least stack Vds - Vdsat (mV)
+     - 65
+     - 73
+     - 104
+     - 93
+     - 102
+   * - comparator_tran
+     - wrong decisions of 24
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator_tran
+     - decision delay (ns)
+     - 51.9
+     - 0.43
+     - 1.24
+     - 2.07
+     - 1.24
+   * - clkgen_tran
+     - smallest non-overlap gap (ns)
+     - 5.03
+     - 2.61
+     - 2.48
+     - 2.86
+     - 3.90
+   * - clkgen_tran
+     - p1d and p2d after p1 and p2 (ns)
+     - 3.43 to 3.87
+     - 2.08 to 2.41
+     - 1.90 to 2.06
+     - 2.18 to 2.52
+     - 3.06 to 3.37
+   * - clkgen_tran
+     - strobe lead on p1d (ns)
+     - 4.31
+     - 2.65
+     - 2.10
+     - 2.82
+     - 3.25
+   * - startup
+     - cycles to settle (at most 32)
+     - 10
+     - 14
+     - 17
+     - 18
+     - 9
+   * - int1_step
+     - error 180 ns into phase 2 against the ideal transfer
+     - 3.4e-5
+     - 1.9e-4
+     - 1.4e-4
+     - 1.0e-4
+     - 4.5e-6
+   * - int1_step
+     - settling error 180 ns into phase 2
+     - 4.2e-7
+     - 4.2e-7
+     - 2.1e-7
+     - 4.2e-7
+     - 4.2e-7
+   * - trim_cal_sweep
+     - worst departure from 6.4 mV a code (%)
+     - 3.4
+     - 12.7
+     - not run
+     - not run
+     - not run
+
+Every block works at every crossing that was run, and the rows of the specification that these benches hold are met there. Two figures fall outside the plan's budgets rather than a limit. The trim DAC's step is 12.7% low at the ff, 1.62 V, 85 °C crossing, as it is 12.3% low at fast_hot, and the delayed phases come 1.90 ns after the early ones at ff, 1.98 V, -40 °C against a plan of 2 to 4 ns. Both are on the pending list.
