@@ -50,37 +50,48 @@ The control logic (legrim_ctrl) is not built yet. It must give the host a start 
 
 ## Results
 
-Every figure below comes from the CI run (`bash .ci/run` on a clean clone, which runs `signoff run signoff/legrim.toml -j 8`) at commit 43a8671, on the schematic with estimated wire loads. Earlier runs of the same circuits, before the static control pins of the benches were given a 100 Ω source resistance (a sign-off run in the work tree and CI runs at commits 7c7715c and ef23ec9), gave the same figures to the precision shown, but for 41 start-up cycles at fast_hot. No layout is extracted yet. The worst value over the row's corners is given, and mismatch rows are worst over 6 fixed-seed samples at each of tt, slow_cold and fast_hot.
+Every figure below comes from the CI run (`bash .ci/run` on a clean clone, which runs `signoff run` on `signoff/legrim.toml` and `signoff/legrim_int1.toml`) at commit 3c2a00e. Every bench that holds the first integrator simulates its capacitance extraction, and the other blocks are their schematics with estimated wire loads. The table is the one that the run leaves in `build/signoff/legrim/spec/table.md`, where signoff labels every row of a configuration of kind models "on the schematic" although the runs include the extraction (the cells file of each run says so): the worst value over the row's corners, with mismatch rows worst over 6 fixed-seed samples at each corner that they name. A row marked missed is on the pending list, `signoff/pending`, with its reason.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| function_tt, bitstream mean error at x = -0.5, 0, +0.5 | at most 0.02 FS | 0.0078 FS | tt | met |
-| bitstream_mean, the same at every corner | at most 0.02 FS | 0.0078 FS | tt | met |
-| ota1_gain, first OTA DC gain | at least 66 dB | 69.0 dB | fast_hot | met |
-| ota1_phase_margin, worst of the phase-1, phase-2 and frozen networks | at least 55° | 58.6° | fast_hot | met |
-| ota2_phase_margin | at least 55° | 72.7° | fast_hot | met |
-| startup, cycles until both OTAs' common modes settle | at most 32 | 40 | fast_hot | missed, pending |
-| offset_trimmed, worst over 1.62 to 1.98 V and -40 to 85 °C | at most 1 mV | 0.34 mV | slow_cold | met |
-| offset_trimmed_stretch | at most 0.5 mV | 0.34 mV | slow_cold | met |
-| offset_untrimmed, reported | none | 0.01 to 3.80 mV | | reported |
-| noise, in-band input noise at 85 °C (estimate from .noise plus kT/C) | at most 20 µV | 13.9 µV | fast_hot | met |
-| power | at most 1.2 mW | 0.85 mW | tt | met |
-| sndr, sndr_stretch, model_agreement | | not built | | pending |
-| ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending |
-| core_area | | no layout | | pending |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| bitstream mean error, 256 cycles after 32, x = -0.5, 0, +0.5 FS, typical corner | at most 0.02 | 0.007812 | FS | tt xin=-0.5 | 0 | 0.007812 | met on the schematic |
+| bitstream mean error, 256 cycles after 32, x = -0.5, 0, +0.5 FS | at most 0.02 | 0.015625 | FS | slow_hot xin=0.0 | 0 | 0.015625 | met on the schematic |
+| first OTA DC gain | at least 66 | 71.554 | dB | fast_hot | 71.554 | 80.056 | met on the schematic |
+| first OTA phase margin with its integrator load | at least 55 | 66.234 | deg | fast_hot | 66.234 | 69.58 | met on the schematic |
+| second OTA phase margin with its integrator load | at least 55 | 66.199 | deg | fast_hot | 66.199 | 68.037 | met on the schematic |
+| cycles from power-up until both OTAs' common modes settle | at most 32 | 15 | cycles | fast_hot | 10 | 15 | met on the schematic |
+| input offset after trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and -40 to 85 C | at most 1 | 0.3454 | mV | slow_cold sample 5 | 0.039504 | 0.3454 | met on the schematic |
+| input offset after trim, stretch | at most 0.5 | 0.3454 | mV | slow_cold sample 5 | 0.039504 | 0.3454 | met on the schematic (stretch) |
+| input offset before trim, reported | no limit | 1.9099 | mV | tt sample 1 | 0.16332 | 3.3887 | measured on the schematic (stretch) |
+| in-band input noise at 85 C, estimate from .noise plus kT/C | at most 20 | 13.769 | uV | fast_hot temp=85 | 12.772 | 13.769 | met on the schematic |
+| power from vdd, the references and the bias input | at most 1.2 | 1.023 | mW | tt | 1.023 | 1.023 | met on the schematic |
+| SNDR of the model, -6 dBFS tone at 1 kHz, 10 kHz band | at least 80 |  | dB |  |  |  | not measured |
+| SNDR of the model, stretch | at least 84 |  | dB |  |  |  | not measured (stretch) |
+| model bitstream mean against the transistors' in the same bitstream run, x = -0.5, 0, +0.5 FS | at most 0.02 |  | FS |  |  |  | not measured |
+| area of the drawn first integrator, reported | no limit | 93252 | um2 | the bounding box of legrim_int1 | 93252 | 93252 | measured (stretch) |
+| failures of the control logic's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs of the control logic after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| violations left by the control logic's routed layout | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the control logic, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the control logic, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| cal drift against code at 0, +-1, +-4, +-16 and +-31: worst departure from 6.4 mV a code | at most 10 | 12.312 | % | fast_hot | 3.4214 | 12.312 | missed on the schematic |
+| cal drift falls with every step of the swept codes (1 for monotonic) | at least 1 | 1 |  | slow_cold | 1 | 1 | met on the schematic |
+| residual after trim of the first integrator with a 3 mV offset in series with the OTA gate | at most 1 | 0.10868 | mV | tt | 0.10868 | 0.10868 | met on the schematic |
+| summing-node common mode against vcmx at the start of each cal window, entered from power-up | at most 30 | 0.28625 | mV | slow_cold sample 6 | 0.02985 | 0.28625 | met on the schematic |
+| Vds - Vdsat of the OTA1 tail at the start of each cal window, entered from power-up | at least 0 | 0.097236 | V | fast_hot sample 1 | 0.097236 | 0.23283 | met on the schematic |
+| first integrator, 0.48 V differential step: settling error 180 ns into phase 2 against the end of the phase | at most 0.0001 | 4.1668e-07 |  | tt | 0 | 4.1668e-07 | met on the schematic |
+| first integrator, 0.48 V differential step: error 180 ns into phase 2 against the ideal charge transfer | at most 0.001 | 0.00019128 |  | tt | 1.9084e-05 | 0.00019128 | met on the schematic |
+| least Vds - Vdsat of the first OTA's stack with the input common mode 50 mV off 0.8 V | at least 0.05 | 0.0651 | V | slow_cold xcm=0.75 | 0.0651 | 0.0659 | met on the schematic |
+| bitstream mean error at x = +0.5 with the input common mode 50 mV off 0.8 V | at most 0.02 | 0.007812 | FS | slow_cold xcm=0.75 xin=0.5 | 0 | 0.007812 | met on the schematic |
+| reset cycles inside the 256-cycle window, counted from the release of rst | at most 0 |  |  |  |  |  | not measured |
+| comparator input offset at 0.8 V common mode, binary search over 12 cycles | at most 100 | 77.901 | mV | fast_hot sample 2 | 3.9424 | 77.901 | met on the schematic |
+| smallest non-overlap gap between the phases, every edge of p1, p1d, p2, p2d and complements | at least 2 | 2.338 | ns | fast_hot sample 1 | 2.338 | 5.122 | met on the schematic |
+| strobe rise before p1d rise | at least 1 | 2.135 | ns | fast_hot sample 5 | 2.135 | 4.419 | met on the schematic |
+| strobe rise after the last phase-2 edge | at least 1 | 2.196 | ns | fast_hot sample 1 | 2.196 | 5.072 | met on the schematic |
+| first integrator output common mode against vcmr at the end of phase 1, cycle 40 after power-up | at most 30 | 29.757 | mV | fast_hot sample 4 | 2.7262 | 29.757 | met on the schematic |
+| first integrator output common mode against vcmr at the end of phase 2, cycle 40 after power-up | at most 30 | 21.456 | mV | slow_cold sample 4 | 0.083699 | 21.456 | met on the schematic |
 
-The project adds rows of its own for the fixes of its design review, in the same run:
-
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| trim_step_per_code, cal drift against code, worst departure from 6.4 mV a code | at most 10% | 0.22% | tt |
-| trim_monotonic | monotonic | monotonic | tt |
-| trim_offset_case, residual with a 3 mV offset in series with the OTA gate | at most 1 mV | 0.21 mV | tt |
-| cal_window_common_mode, summing node against vcmx at the window start, from power-up | at most 30 mV | 0.19 mV | slow_cold |
-| cal_window_tail, tail Vds - Vdsat at the window start | at least 0 V | 0.061 V | fast_hot |
-| int1_step_settling, 0.48 V step, relative error 180 ns into phase 2 | at most 1e-4 | 2.1e-7 | tt |
-
-The planted Ahuja fault (capacitors tied to the opposite side's cascode source) fails ota1_phase_margin in the same run. Everything not yet met or built is listed in `signoff/pending`.
+The planted Ahuja fault (capacitors tied to the opposite side's cascode source) fails ota1_phase_margin, and the planted layout fault fails LVS of legrim_int1, in the same run. The drawn cell's own configuration passed DRC, LVS and its fault in the same run (SIGNOFF PASS). Two failures of that run are mended in the commits after it: the row of reset cycles in the window had no input value and gave no figure, and the Ahuja fault's patch no longer applied to the retuned OTA; it now patches the layout script as well, so that the extraction carries the fault. The spec rows that the run missed or could not measure are the pending list's.
 
 ## Drawn first integrator
 
@@ -105,20 +116,21 @@ The project needs these tools on the machine: ngspice 45, Magic, Netgen, GNU mak
 
 ## CPU
 
-CPU times are taken from the run folders of the CI run at commit 7c7715c, with eight runs going at once on 8 cores. The whole of `.ci/run` took 29.9 minutes of wall time, set-up included, and 205 CPU-minutes, the CI run at commit ef23ec9 took 29.8 minutes and 208 CPU-minutes, and the CI run named under Results took 31.1 minutes and 217 CPU-minutes. An earlier run of the same benches in the work tree took 45 minutes and 320 CPU-minutes, so the machine's speed varies by half as much again. The 30-minute aim is met by some runs and missed by others, the last by about a minute.
+The figures come from the run folders of the CI run named under Results, on this machine's 8 cores with eight runs going at once. The whole of `.ci/run` took 81 minutes of wall time and 621 CPU-minutes, against the 30-minute aim. A run's minutes are the time between its deck and its last log, and its cycles are the `cycles_simulated` that each bench prints (first-integrator cycles for the trim benches, modulator cycles for the others).
 
-| Bench | Runs | CPU-minutes | Longest run |
-|---|---|---|---|
-| bitstream (288 cycles each) | 12 | 45 | 4.2 min |
-| trim (about 12 first-integrator transients of 63 cycles each) | 18 | 138 | 9.6 min |
-| trim_cal_sweep | 1 | 5.7 | 5.7 min |
-| trim_offset_case | 1 | 8.3 | 8.3 min |
-| startup (40 cycles) | 4 | 3.8 | 1.0 min |
-| power (96 cycles) | 1 | 2.3 | 2.3 min |
-| int1_step | 1 | 2.3 | 2.3 min |
-| ota1_ac, ota2_ac, noise and the planted fault | 16 | under 1 | 4 s |
+| Bench | Runs | Cycles | Run-minutes | Longest run |
+|---|---|---|---|---|
+| bitstream (8 reset + 32 + 256 cycles) | 18 | 4,144 | 153 | 12.4 min |
+| trim (first integrator, 494 cycles a sample) | 18 | 8,892 | 358 | 22.9 min |
+| trim_cal_sweep (first integrator) | 2 | 862 | 29 | 15.1 min |
+| trim_offset_case (first integrator) | 1 | 494 | 18 | 17.8 min |
+| startup (42.6 cycles) | 16 | 681 | 46 | 3.7 min |
+| power | 1 | 99 | 7 | 6.9 min |
+| int1_step | 2 | 51 | 13 | 7.6 min |
+| clkgen_tran, comparator_offset | 30 | 10 and 12 a run | 12 | 0.9 min |
+| ota1_ac, ota2_ac, noise and the planted faults | 14 | none (AC) | under 1 | 0.1 min |
 
-A modulator cycle takes 0.78 s on the schematic (376 MOSFETs), close to the plan's 0.75 s, and a first-integrator cycle with its clock generator, bias and load about 0.6 s. The plan's budget is redone from these figures. Once the core is extracted (taken as 1.6 times the schematic's time for every run that contains legrim_int1), the bitstream row takes about 72 CPU-minutes, model_agreement, which repeats the same transistor runs, another 72, and the trim rows about 240. With the model, logic and the rest at about 30, the total is near 410 CPU-minutes, 52 minutes on 8 cores. That is within the 120-minute limit of a CI run but over the 30-minute aim. The trim row is the part to cut. Each of its transients now starts from power-up and holds reset for 24 cycles, so running each sample's search as one transient, with the code changed between reads, would remove about a third of its time.
+With a first-integrator cycle counted as 0.75 of a modulator cycle, the run simulates about 12,700 modulator-cycle equivalents, over the plan's 11,000: the bitstream rows 4,144, the trim rows 7,686 and the rest about 830. A modulator cycle of the extracted core took 2.2 s with eight runs going. The trim row is the largest part because each of its 18 samples needs a search of seven or eight 47-cycle reads and two more transients for -40 and 85 °C, and the mismatch rows added 12 start-up runs. On a machine twice as slow the run would pass the 120-minute limit, so `ci_time` is on the pending list with these figures.
 
 ## Layout of the repository
 
