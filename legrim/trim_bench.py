@@ -119,7 +119,7 @@ def tail_probes(netlist):
     return node, f"@{device}.msky130_fd_pr__nfet_01v8[vdsat]"
 
 
-class Session:
+class Transient:
     """One transient in ngspice's pipe mode, stopped at each read."""
 
     def __init__(self, workdir, name, text, probes):
@@ -221,20 +221,20 @@ class Bench:
         self.windows = []
         (self.workdir / ".spiceinit").write_text(SPICEINIT)
 
-    def session(self, name, temp, vdd_start, vdd_step=None, step_slot=1000):
+    def transient(self, name, temp, vdd_start, vdd_step=None, step_slot=1000):
         text = compose(self.header, self.netlist, temp, vdd_start,
                        vdd_start if vdd_step is None else vdd_step, step_slot, self.case)
-        return Session(self.workdir, name, text, self.probes)
+        return Transient(self.workdir, name, text, self.probes)
 
-    def finish(self, session):
-        self.cycles += session.time / PERIOD
-        session.close()
+    def finish(self, run):
+        self.cycles += run.time / PERIOD
+        run.close()
 
-    def drifts(self, session, codes):
+    def drifts(self, run, codes):
         # each code takes one slot of the same transient
         for slot, code in enumerate(codes):
-            session.set_code(code)
-            reads = session.read_slot(slot)
+            run.set_code(code)
+            reads = run.read_slot(slot)
             self.reads += 1
             self.windows.append(reads)
             yield trim.drift_from_reads(reads["first_read"], reads["second_read"])
@@ -250,7 +250,7 @@ def label(vdd, temp):
 
 def trim_sample(bench):
     vdd, temp = TRIM_POINT
-    search = bench.session("search", temp, vdd)
+    search = bench.transient("search", temp, vdd)
     slots = iter(range(MAX_SLOTS))
 
     def measure(code):
@@ -271,11 +271,11 @@ def trim_sample(bench):
     residuals = {TRIM_POINT: trim.offset_from_drift(result.drift)}
     for point_temp in RESIDUAL_TEMPERATURES:
         low, high = RESIDUAL_SUPPLIES
-        session = bench.session(f"residual_{label(low, point_temp)}", point_temp, low, high, step_slot=1)
+        run = bench.transient(f"residual_{label(low, point_temp)}", point_temp, low, high, step_slot=1)
         try:
-            drifts = list(bench.drifts(session, [result.code, result.code]))
+            drifts = list(bench.drifts(run, [result.code, result.code]))
         finally:
-            bench.finish(session)
+            bench.finish(run)
         for supply, drift in zip(RESIDUAL_SUPPLIES, drifts):
             residuals[(supply, point_temp)] = trim.offset_from_drift(drift)
 
@@ -296,11 +296,11 @@ def trim_sample(bench):
 
 
 def sweep(bench, vdd, temp):
-    session = bench.session("sweep", temp, vdd)
+    run = bench.transient("sweep", temp, vdd)
     try:
-        by_code = dict(zip(SWEEP_CODES, bench.drifts(session, SWEEP_CODES)))
+        by_code = dict(zip(SWEEP_CODES, bench.drifts(run, SWEEP_CODES)))
     finally:
-        bench.finish(session)
+        bench.finish(run)
     for code in sorted(by_code):
         report(f"drift_code_{code:+d}_mv".replace("-", "m").replace("+", "p"), 1e3 * by_code[code])
     slopes = [(by_code[0] - by_code[code]) / code for code in SWEEP_CODES if code]
