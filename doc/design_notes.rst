@@ -137,3 +137,6 @@ Clock lines beside the summing nodes
 
 Charge transfer short on the extraction
    The 0.48 V step of int1_step reached 0.4% less than the ideal charge transfer on the extracted integrator, against 6e-5 on the schematic, while the settling error 180 ns into phase 2 stayed at 1.7e-6 (``signoff sim signoff/legrim.toml int1_step --corner tt``). The extraction couples each Cs1 bottom plate to the other side's summing node (botp to sump 18.9 fF, botn to sumn 16.6 fF), each summing node to its own output in parallel with Ci1 (about 30 fF each) and each top plate to the other side's output (about 14 fF). These wiring capacitances change the ratio that sets a1. Each array row now holds one side's Cs1 and Ci1, so no tab crosses the other side's buses, and a vss shield separates the bottom plates from the summing nodes under the switch rows. A compacted floorplan then raised the error from 3.5e-4 to 8.3e-4 with the ratio unchanged: each top plate swings from vcmx to the summing-node common mode every phase 2, so a difference in the top plates' wiring to quiet nets (topp carried about 40 fF more than topn) becomes a differential error. The bridge routes are now of equal length and the top plates' wiring to quiet nets is 80 against 79 fF. The step error is 1.9e-4 at tt.
+
+Trim step low at fast_hot
+   The drawn DAC's step read 5.95 mV of drift a code at fast_hot (7% under 6.4 mV) and 6.27 mV at slow_cold, against 6.22 mV on the schematic at fast_hot (``signoff sim signoff/legrim.toml trim_cal_sweep --corner fast_hot`` and the same bench on a copy of the configuration with the schematic integrator). Two causes add. The kit's MIM model widens each side by a corner-dependent dw (0.055 µm at cap low, 0.245 µm at cap high), which moves a 4.33 µm unit by 3% against the 15.65 µm units of Cs1 and Ci1. The extraction puts about 65 fF of differential wiring on each bridge node (25 fF to vss and 14 fF from xp to xn), about 5% of the 1.28 pF that the bridge faces. The code 0 read, in the first slot after power-up, also carried about 0.1 mV of drift from the start-up, which the ±1 slopes take directly. The sweep now reads the largest codes first and code 0 last. The bridge must grow by the parasitic's share, so that its weight against the 31 units and the wiring is one in 32 again.
