@@ -94,7 +94,8 @@ xxn_cm_p xn p1b vcmr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 * unit arrays
 * The bridge is one unit against 32 on its node, so each 40 fF unit gives 1.25 fF at the top.
 * Units this large keep the corner spread of the step against Cs1 near 3%.
-xcbridgep xp topp sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
+* The bridge is 5% over a unit, for the 65 fF of wiring that the layout puts on each bridge node.
+xcbridgep xp topp sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
 xcp0_0 xp bp0 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcp1_0 xp bp1 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcp1_1 xp bp1 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
@@ -126,7 +127,7 @@ xcp4_12 xp bp4 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcp4_13 xp bp4 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcp4_14 xp bp4 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcp4_15 xp bp4 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
-xcbridgen xn topn sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
+xcbridgen xn topn sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
 xcn0_0 xn bn0 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcn1_0 xn bn1 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
 xcn1_1 xn bn1 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33

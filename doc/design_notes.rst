@@ -140,3 +140,5 @@ Charge transfer short on the extraction
 
 Trim step low at fast_hot
    The drawn DAC's step read 5.95 mV of drift a code at fast_hot (7% under 6.4 mV) and 6.27 mV at slow_cold, against 6.22 mV on the schematic at fast_hot (``signoff sim signoff/legrim.toml trim_cal_sweep --corner fast_hot`` and the same bench on a copy of the configuration with the schematic integrator). Two causes add. The kit's MIM model widens each side by a corner-dependent dw (0.055 µm at cap low, 0.245 µm at cap high), which moves a 4.33 µm unit by 3% against the 15.65 µm units of Cs1 and Ci1. The extraction puts about 65 fF of differential wiring on each bridge node (25 fF to vss and 14 fF from xp to xn), about 5% of the 1.28 pF that the bridge faces. The code 0 read, in the first slot after power-up, also carried about 0.1 mV of drift from the start-up, which the ±1 slopes take directly. The sweep now reads the largest codes first and code 0 last. The bridge must grow by the parasitic's share, so that its weight against the 31 units and the wiring is one in 32 again.
+
+   Reading code 0 last changed nothing (12.5% at fast_hot), so the start-up was not the cause of the ±1 slopes' spread. The spread comes from the sign net of side n, which the extraction couples to side p's bridge node by 2.3 fF, so every negative code carries a constant of about 0.35 mV of drift. The bridge units are now 4.44 µm squares against the 4.33 µm units, which brings the fast_hot figure to 8.2% with the coupling still in place (same bench at fast_hot, legrim_int1 SIGNOFF PASS on the redrawn array).

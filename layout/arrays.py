@@ -57,8 +57,11 @@ class Style:
     """Geometry of one array: unit, tabs, buses and trunks."""
 
     def __init__(self, unit, tab, top_bus, bottom_bus, bottom_pitch, column_gap, via3_pitch, trunk_gap=0.6,
-                 pad=None, bus_gap=0.5, full_top_buses=False, far_nets=(), far_gap=0.0, bus_inset=BUS_INSET):
+                 pad=None, bus_gap=0.5, full_top_buses=False, far_nets=(), far_gap=0.0, bus_inset=BUS_INSET,
+                 corner_unit=None):
         self.unit = unit
+        # units in the ring's corners, which may differ from the array's unit
+        self.corner_unit = corner_unit or unit
         self.tab = tab
         self.top_bus = top_bus
         self.bottom_bus = bottom_bus
@@ -342,21 +345,28 @@ def draw_array(layout, name, style, grid, corners=None, left=None, exits=()):
             box(cell, "met4", min(tx0, x0), y0, max(tx1, x1), y1)
             via4_pad(net, (y0 + y1) / 2)
 
-    # single units in the ring's corners
+    # single units in the ring's corners, grown away from the array
+    sc = style.corner_unit
     for key, (top, bottom) in corners.items():
         p, c = corner_place[key]
-        x, y = draw_unit(p, c, "right")
-        centre = round((y + s / 2) / 0.005) * 0.005
-        box(cell, "met4", x + s - strip, centre - 0.7, trunk_x[top][1], centre + 0.7)
+        x, y = capm_origin(p, c)
+        if p != 0:
+            y -= sc - s
+        box(cell, "capm", x, y, x + sc, y + sc)
+        box(cell, "met3", x - CAPM_M3, y - CAPM_M3, x + sc + CAPM_M3, y + sc + CAPM_M3)
+        box(cell, "met4", x + sc - strip, y, x + sc, y + sc)
+        via_array(cell, "via3", x + sc - strip, y, x + sc, y + sc, 0.2, style.via3_pitch - 0.2, 0.2)
+        centre = round((y + sc / 2) / 0.005) * 0.005
+        box(cell, "met4", x + sc - strip, centre - 0.7, trunk_x[top][1], centre + 0.7)
         via4_pad(top, centre)
         bx = x + slots["bottom"]
         if p == 0:
-            box(cell, "met3", x - CAPM_M3, y + s, x + s + CAPM_M3, y + s + CAPM_M3 + 0.7)
-            via_array(cell, "via2", bx, y + s + CAPM_M3 + 0.05, bx + tab, y + s + CAPM_M3 + 0.65, 0.2, 0.2, 0.1)
+            box(cell, "met3", x - CAPM_M3, y + sc, x + sc + CAPM_M3, y + sc + CAPM_M3 + 0.7)
+            via_array(cell, "via2", bx, y + sc + CAPM_M3 + 0.05, bx + tab, y + sc + CAPM_M3 + 0.65, 0.2, 0.2, 0.1)
             pin = (bx, trunk_top - 1.6, bx + tab, trunk_top)
-            box(cell, "met2", bx, y + s + CAPM_M3, bx + tab, trunk_top)
+            box(cell, "met2", bx, y + sc + CAPM_M3, bx + tab, trunk_top)
         else:
-            box(cell, "met3", x - CAPM_M3, y - CAPM_M3 - 0.7, x + s + CAPM_M3, y)
+            box(cell, "met3", x - CAPM_M3, y - CAPM_M3 - 0.7, x + sc + CAPM_M3, y)
             via_array(cell, "via2", bx, y - CAPM_M3 - 0.65, bx + tab, y - CAPM_M3 - 0.05, 0.2, 0.2, 0.1)
             pin = (bx, trunk_bottom, bx + tab, trunk_bottom + 1.6)
             box(cell, "met2", bx, trunk_bottom, bx + tab, y - CAPM_M3)
@@ -459,7 +469,7 @@ INT1_STYLE = Style(unit=15.65, tab=1.0, top_bus=1.0, bottom_bus=0.6, bottom_pitc
                    column_gap=1.5, via3_pitch=1.0, trunk_gap=2.0, pad=2.0, bus_gap=2.0,
                    full_top_buses=True, far_nets=("botp", "botn"), far_gap=2.0, bus_inset=1.3)
 TRIM_STYLE = Style(unit=4.33, tab=0.6, top_bus=0.6, bottom_bus=0.4, bottom_pitch=0.7,
-                   column_gap=1.5, via3_pitch=0.8)
+                   column_gap=1.5, via3_pitch=0.8, corner_unit=4.44)
 
 
 # the amplifier's outp faces the left, so side p leaves there

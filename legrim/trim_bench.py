@@ -28,7 +28,8 @@ MAX_SLOTS = 12
 TRIM_POINT = (1.8, 27.0)
 RESIDUAL_TEMPERATURES = (-40.0, 85.0)
 RESIDUAL_SUPPLIES = (1.62, 1.98)
-SWEEP_CODES = [0, 1, -1, 4, -4, 16, -16, 31, -31]
+# the largest codes go first, where the start-up's last drift weighs least against their step
+SWEEP_CODES = [31, -31, 16, -16, 4, -4, 1, -1, 0]
 NOMINAL_STEP = 0.5e-3
 
 SPICEINIT = """\
