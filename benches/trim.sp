@@ -4,7 +4,7 @@ legrim first integrator in cal, drift reads for the trim search and the residual
 
 .param period=390.625n
 .param hold=8
-.param slot=47
+.param slot=45
 .param vdd_start=1.8
 .param vdd_step=1.8
 .param step_slot=1000
@@ -36,13 +36,13 @@ vclock clock_unit 0 pulse(0 1 {period/4} 1n 1n {period/2 - 1n} {period})
 bclock clock_source 0 v = v(clock_unit)*v(supply)
 rclock clock_source clk 50
 
-* one read a slot: 8 reset cycles, release, one cycle, a 3-cycle freeze, 32 cycles, a 3-cycle freeze
+* one read a slot: 8 reset cycles, release, one cycle, a 2-cycle freeze, 32 cycles, a 2-cycle freeze
 * reset is also held through the power-up hold before the first slot
 vreset reset_unit 0 pulse(1 0 {period/4 + (hold + 8)*period} 2n 2n {(slot - 8)*period - 2n} {slot*period})
 breset reset_source 0 v = v(reset_unit)*v(supply)
 rreset reset_source rst 100
-vfreeze1 freeze1_unit 0 pulse(0 1 {period/4 + (hold + 9)*period + 40n} 2n 2n {3*period - 2n} {slot*period})
-vfreeze2 freeze2_unit 0 pulse(0 1 {period/4 + (hold + 44)*period + 40n} 2n 2n {3*period - 42n} {slot*period})
+vfreeze1 freeze1_unit 0 pulse(0 1 {period/4 + (hold + 9)*period + 40n} 2n 2n {2*period - 2n} {slot*period})
+vfreeze2 freeze2_unit 0 pulse(0 1 {period/4 + (hold + 43)*period + 40n} 2n 2n {2*period - 42n} {slot*period})
 benable enable_source 0 v = (1 - v(freeze1_unit))*(1 - v(freeze2_unit))*v(supply)
 renable enable_source en 100
 bcal cal_source 0 v = v(supply)

@@ -90,7 +90,7 @@ The plan was reviewed against the specification before design work, by working c
    * - 16
      - Driven through legrim_ctrl, a read is 123 cycles and temperature cannot change inside a transient, so a trim sample is about 1450 cycles and the 18 samples about 420 CPU-minutes.
      - serious
-     - The trim bench drives the first integrator's pins directly: one transient at 27 °C holds the whole search, each read in a 47-cycle slot (8 reset cycles, release, one cycle, a 3-cycle freeze, 32 cycles, a 3-cycle freeze), and one transient at each of -40 and 85 °C steps the supply from 1.62 to 1.98 V between its two reads. The trim code is set between reads in ngspice's pipe mode.
+     - The trim bench drives the first integrator's pins directly: one transient at 27 °C holds the whole search, each read in a 45-cycle slot (8 reset cycles, release, one cycle, a 2-cycle freeze, 32 cycles, a 2-cycle freeze), and one transient at each of -40 and 85 °C steps the supply from 1.62 to 1.98 V between its two reads. The trim code is set between reads in ngspice's pipe mode.
      - The trim bench prints ``cycles_simulated`` for each sample, and the README's CPU table gives the cycles and CPU of each bench in the CI run.
    * - 17
      - legrim_int2 closed OTA2's loop inside the subcircuit, so ota2_ac would have stayed a hand-built copy of its network.

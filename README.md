@@ -44,7 +44,7 @@ Phase 1 (clk high) samples the input onto Cs1 and the first integrator's output 
 
 The offset is measured in cal with the inputs shorted. cal puts both Cs1 bottom plates on vcmr in both phases, and the atest switches connect the first integrator's outputs to the tester. After 8 reset cycles with the phases running, reset is released, and atest is read after one cycle and again 32 cycles later, each time within 10 µs of freezing the phases with en low. The drift is the difference of the two reads, so the step that the reset leaves on Ci1 drops out. The trim search takes the sign bit from the untrimmed drift, binary-searches the magnitude on the drift's sign, and keeps the better of the final magnitude and its neighbour. It runs at 27 °C and 1.8 V, and the residual is then read at 1.62 and 1.98 V and at -40 and 85 °C.
 
-The trim bench (`benches/trim.sp`, driven by `legrim/trim_bench.py`) drives the first integrator's pins directly. One transient at 27 °C holds the whole search, one read in each 47-cycle slot (8 reset cycles, release, one cycle, a 3-cycle freeze, 32 cycles and a 3-cycle freeze), and the code is changed between reads through ngspice's pipe mode. One transient at each of -40 and 85 °C reads the found code twice, with the supply stepped from 1.62 to 1.98 V between the reads. The 25-cycle freeze is the tester's and belongs to legrim_ctrl.
+The trim bench (`benches/trim.sp`, driven by `legrim/trim_bench.py`) drives the first integrator's pins directly. One transient at 27 °C holds the whole search, one read in each 45-cycle slot (8 reset cycles, release, one cycle, a 2-cycle freeze, 32 cycles and a 2-cycle freeze, with atest read 0.65 µs into each freeze), and the code is changed between reads through ngspice's pipe mode. One transient at each of -40 and 85 °C reads the found code twice, with the supply stepped from 1.62 to 1.98 V between the reads. The 25-cycle freeze is the tester's and belongs to legrim_ctrl.
 
 The control logic (legrim_ctrl) is not built yet. It must give the host a start input and a frozen flag, and each freeze must last exactly 25 cycles and then resume by itself, so that a tester need not be synchronised to the sequence.
 
