@@ -25,7 +25,6 @@ xgate2_pc start2_n release2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 
 * phase 1 drivers
 * three stages to p1 and two to p1b, so p1b leads by one small inverter
-* first stage also drives the delay rc
 xp1_sn early1 start1_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp1_sp early1 start1_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * predriver at a quarter of the output stage
@@ -48,14 +47,21 @@ xstrobe_on strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xstrobe_op strobe strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * phase 1 delay
-* rc of about 3 ns sets the p1d delay
-xdelay1_r early1 ramp1 vss sky130_fd_pr__res_high_po_0p35 l=13.5
-* 10 x 10 um mim, bottom plate on vss so its parasitic is shorted
-xdelay1_c ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* the weak lvt pmos sets the receiver threshold so that the rise and fall delays move together
-* over the corners, a standard pmos gave 1.9 ns at fast_hot and 4.2 ns at slow_cold
-xp1d_in start1d_n ramp1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1d_ip start1d_n ramp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* two equal rc stages with an inverter between them, so each edge crosses one rising and one
+* falling ramp and the receiver threshold cancels to first order
+* 46 um of poly keeps the driving gate a small part of the stage resistance
+xdelay1a_r start1_n ramp1a vss sky130_fd_pr__res_high_po_0p35 l=46
+* accumulation-mode pfet with its nwell on vss as the capacitor
+* a mim would move with the resistor, while the oxide and the poly width follow the transistor corner against the gate delays
+xdelay1a_c vss ramp1a vss vss sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt keeps the receiver sharp at slow_cold, and minimum width limits its through current on the slow ramp
+xdelay1a_n middle1 ramp1a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay1a_p middle1 ramp1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay1b_r middle1 ramp1b vss sky130_fd_pr__res_high_po_0p35 l=46
+xdelay1b_c vss ramp1b vss vss sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.5 times the first receiver for the two stages it drives, at the same n to p ratio so the thresholds match
+xp1d_in start1d_n ramp1b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.86 ps=1.86
+xp1d_ip start1d_n ramp1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * delayed phase 1 drivers
 * sized as the phase 1 drivers
@@ -97,10 +103,14 @@ xdummy_p dummy_n early2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 
 * phase 2 delay
 * as the phase 1 delay
-xdelay2_r early2 ramp2 vss sky130_fd_pr__res_high_po_0p35 l=13.5
-xdelay2_c ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xp2d_in start2d_n ramp2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2d_ip start2d_n ramp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdelay2a_r start2_n ramp2a vss sky130_fd_pr__res_high_po_0p35 l=46
+xdelay2a_c vss ramp2a vss vss sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdelay2a_n middle2 ramp2a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay2a_p middle2 ramp2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay2b_r middle2 ramp2b vss sky130_fd_pr__res_high_po_0p35 l=46
+xdelay2b_c vss ramp2b vss vss sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2d_in start2d_n ramp2b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.86 ps=1.86
+xp2d_ip start2d_n ramp2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * delayed phase 2 drivers
 * sized as the phase 1 drivers

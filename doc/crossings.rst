@@ -40,7 +40,7 @@ The sign-off corners pair slow transistors with a low supply and high resistors 
 Results
 -------
 
-The figures come from ``make crossings`` at commit 3c2a00e. The runs of clkgen_tran, ota1_ac, ota2_ac, int1_step and startup were repeated with each run's folder kept, because the first pass printed only part of their figures. trim_cal_sweep ran at slow_cold and fast_hot_low_supply only, and its three other crossings were stopped unrun to leave the machine to the sign-off run.
+The figures of ota1_ac, ota2_ac, comparator_tran, startup and int1_step come from ``make crossings`` at commit 3c2a00e, whose runs of ota1_ac, ota2_ac, int1_step and startup were repeated with each run's folder kept, because the first pass printed only part of their figures. clkgen_tran was run again on the clock generator's two-stage delay, as committed with this table (``signoff sim sweeps/legrim_sweeps.toml clkgen_tran``). trim_cal_sweep was run again on the trim DAC of commit 46d2782 (``signoff sim sweeps/legrim_sweeps.toml trim_cal_sweep --corner C``), at fast_cold_high_supply, slow_low_passives and fast_high_passives with that commit's 47-cycle read slots and at slow_cold and fast_hot_low_supply with the 45-cycle slots of commit 7599455. The slot's length does not enter the drift, which is read over the same 32 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -103,25 +103,25 @@ The figures come from ``make crossings`` at commit 3c2a00e. The runs of clkgen_t
      - 1.24
    * - clkgen_tran
      - smallest non-overlap gap (ns)
-     - 5.03
-     - 2.61
-     - 2.48
-     - 2.86
-     - 3.90
+     - 5.08
+     - 2.64
+     - 2.50
+     - 2.90
+     - 3.91
    * - clkgen_tran
      - p1d and p2d after p1 and p2 (ns)
-     - 3.43 to 3.87
-     - 2.08 to 2.41
-     - 1.90 to 2.06
-     - 2.18 to 2.52
-     - 3.06 to 3.37
+     - 3.36 to 3.43
+     - 2.48 to 2.51
+     - 2.39 to 2.41
+     - 2.60 to 2.69
+     - 3.12 to 3.13
    * - clkgen_tran
      - strobe lead on p1d (ns)
-     - 4.31
-     - 2.65
-     - 2.10
-     - 2.82
-     - 3.25
+     - 3.80
+     - 2.73
+     - 2.60
+     - 2.97
+     - 3.31
    * - startup
      - cycles to settle (at most 32)
      - 10
@@ -145,10 +145,17 @@ The figures come from ``make crossings`` at commit 3c2a00e. The runs of clkgen_t
      - 4.2e-7
    * - trim_cal_sweep
      - worst departure from 6.4 mV a code (%)
-     - 3.4
-     - 12.7
-     - not run
-     - not run
-     - not run
+     - 5.8
+     - 8.1
+     - 8.0
+     - 7.8
+     - 4.9
+   * - trim_cal_sweep
+     - monotonic
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
 
-Every block works at every crossing that was run, and the rows of the specification that these benches hold are met there. Two figures fall outside the plan's budgets rather than a limit. The trim DAC's step is 12.7% low at the ff, 1.62 V, 85 °C crossing, as it is 12.3% low at fast_hot, and the delayed phases come 1.90 ns after the early ones at ff, 1.98 V, -40 °C against a plan of 2 to 4 ns. Both are on the pending list.
+Every block works at every crossing, and the rows of the specification that these benches hold are met there. The trim DAC's step, 12.7% low at the ff, 1.62 V, 85 °C crossing before its bridge units were enlarged, is now within 8.1% of 0.5 mV at every crossing, and the delayed phases come 2.39 to 3.43 ns after the early ones against the plan's 2 to 4 ns.

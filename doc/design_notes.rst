@@ -67,7 +67,51 @@ ngspice control language
    In let and if statements, > and != are taken as output redirection, so gt, lt and ne are used. Runs outside signoff lack its .spiceinit (ngbehavior = hsa) and give wrong modulator results, so every bench is run through signoff.
 
 Delayed phases outside their window under mismatch
-   Over 6 mismatch samples p1d and p2d came 1.93 ns after p1 and p2 at fast_hot and 4.08 ns after them at slow_hot, against a plan of 2 to 4 ns (``signoff sim ... clkgen_tran --samples 6``). The delay receiver's threshold is below mid supply at fast_hot and above it at the slow corners, which stretches the closing edge's spread to 1.97:1 against a 2:1 window, while the opening edges spread 1.56:1. It is on the pending list.
+   Over 6 mismatch samples p1d and p2d came 1.93 ns after p1 and p2 at fast_hot and 4.08 ns after them at slow_hot, and 1.90 ns at fast_cold_high_supply, against a plan of 2 to 4 ns. Two effects added up. The MIM capacitor moves with the resistor's corner, so the RC product carried the whole passive spread. The receiver's threshold sat below mid supply at fast_hot and above it at the slow corners, which lengthened one edge and shortened the other.
+
+   The delay is now two equal RC stages with an LVT inverter between them. Each edge crosses one rising and one falling ramp, so the receiver threshold cancels to first order and both edges come out equal. The capacitor is an accumulation-mode PFET (2 × 2 µm, nwell on vss) in place of the MIM. Its oxide thickness and the poly resistor's width both follow the transistor corner, which moves the RC against the gate delays, whereas the MIM moved with the resistor. Each stage has 46 µm of poly, so the driving gate is a small part of the stage resistance. The receivers are kept small to limit their through current on the slow ramps, and the supply current without mismatch fell at every corner (24.1 µA at tt against 25.3 µA before).
+
+   The figures below come from ``signoff sim signoff/legrim.toml clkgen_tran`` (6 samples at slow_cold and fast_hot), the same with ``--corner tt,slow_hot --samples 0``, and ``signoff sim sweeps/legrim_sweeps.toml clkgen_tran`` for the crossings.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Delay (ns)
+        - Smallest gap (ns)
+        - Supply (µA)
+      * - tt
+        - 2.80 to 2.86
+        - 3.25
+        - 24.1
+      * - slow_cold, 6 samples
+        - 3.26 to 3.57
+        - 4.92
+        - 21.3
+      * - slow_hot
+        - 3.31 to 3.38
+        - 4.19
+        - 21.7
+      * - fast_hot, 6 samples
+        - 2.41 to 2.54
+        - 2.36
+        - 31.9 to 32.4
+      * - fast_hot_low_supply
+        - 2.48 to 2.51
+        - 2.64
+        - 24.1
+      * - fast_cold_high_supply
+        - 2.39 to 2.41
+        - 2.50
+        - 26.8
+      * - slow_low_passives
+        - 2.60 to 2.69
+        - 2.90
+        - 21.1
+      * - fast_high_passives
+        - 3.12 to 3.13
+        - 3.91
+        - 27.9
 
 Decision bench under mismatch
    comparator_tran, which checks ±1 mV decisions, voided every mismatch sample at tt, because offsets of 20 to 60 mV defeat those decisions. It stays a nominal bench, and the offset itself is found by comparator_offset, a binary search of the input over 12 cycles in one transient.
@@ -141,4 +185,4 @@ Charge transfer short on the extraction
 Trim step low at fast_hot
    The drawn DAC's step read 5.95 mV of drift a code at fast_hot (7% under 6.4 mV) and 6.27 mV at slow_cold, against 6.22 mV on the schematic at fast_hot (``signoff sim signoff/legrim.toml trim_cal_sweep --corner fast_hot`` and the same bench on a copy of the configuration with the schematic integrator). Two causes add. The kit's MIM model widens each side by a corner-dependent dw (0.055 µm at cap low, 0.245 µm at cap high), which moves a 4.33 µm unit by 3% against the 15.65 µm units of Cs1 and Ci1. The extraction puts about 65 fF of differential wiring on each bridge node (25 fF to vss and 14 fF from xp to xn), about 5% of the 1.28 pF that the bridge faces. The code 0 read, in the first slot after power-up, also carried about 0.1 mV of drift from the start-up, which the ±1 slopes take directly. The sweep now reads the largest codes first and code 0 last. The bridge must grow by the parasitic's share, so that its weight against the 31 units and the wiring is one in 32 again.
 
-   Reading code 0 last changed nothing (12.5% at fast_hot), so the start-up was not the cause of the ±1 slopes' spread. The spread comes from the sign net of side n, which the extraction couples to side p's bridge node by 2.3 fF, so every negative code carries a constant of about 0.35 mV of drift. The bridge units are now 4.44 µm squares against the 4.33 µm units, which brings the fast_hot figure to 8.2% with the coupling still in place (same bench at fast_hot, legrim_int1 SIGNOFF PASS on the redrawn array).
+   Reading code 0 last changed nothing (12.5% at fast_hot), so the start-up was not the cause of the ±1 slopes' spread. The spread comes from the sign net of side n, which the extraction couples to side p's bridge node by 2.3 fF, so every negative code carries a constant of about 0.35 mV of drift. The bridge units are now 4.44 µm squares against the 4.33 µm units, which brings the fast_hot figure to 8.2% and the slow_cold figure to 5.6% with the coupling still in place (same bench at each corner, legrim_int1 SIGNOFF PASS on the redrawn array). At the five crossings the worst departure is 8.1% (Crossings, section Results).
