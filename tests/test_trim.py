@@ -178,14 +178,20 @@ def test_bench_header_override(tmp_path):
 
 def test_bench_slot_sequence():
     from legrim import trim_bench
-    window = trim_bench.SECOND_FREEZE_CYCLE - (trim_bench.FIRST_FREEZE_CYCLE + 3)
+    window = trim_bench.SECOND_FREEZE_CYCLE - (trim_bench.FIRST_FREEZE_CYCLE + trim_bench.FREEZE_CYCLES)
     assert window == trim.CAL_CYCLES
+    assert trim_bench.SLOT == trim_bench.SECOND_FREEZE_CYCLE + trim_bench.FREEZE_CYCLES
     assert trim_bench.RELEASE_CYCLE == 8
     first, second = trim_bench.slot_times(0), trim_bench.slot_times(1)
     assert second["release"] - first["release"] == pytest.approx(trim_bench.SLOT * trim_bench.PERIOD)
     assert first["release"] < first["first"] < first["second"] < second["release"]
+    # each read falls inside its freeze
+    start = trim_bench.HOLD
+    for key, cycle in (("first", trim_bench.FIRST_FREEZE_CYCLE), ("second", trim_bench.SECOND_FREEZE_CYCLE)):
+        freeze_end = trim_bench.rise(start + cycle + trim_bench.FREEZE_CYCLES) - 2e-9
+        assert trim_bench.rise(start + cycle) + trim_bench.FREEZE_DELAY < first[key] < freeze_end
     deck = trim_bench.DECK.read_text()
-    assert "(hold + 44)*period + 40n}" in deck and "(hold + 9)*period + 40n}" in deck
+    assert "(hold + 43)*period + 40n}" in deck and "(hold + 9)*period + 40n}" in deck
     assert "(hold + 8)*period}" in deck
 
 
