@@ -135,6 +135,12 @@ Drift reads in ngspice measures
    ngspice rejects v(a,b) inside meas, so each read is taken as two find measures. A parameter named sgn clashes with the built-in function.
 
 
+Output common mode at the end of phase 1
+   In the CI run at commit 9592a0d the first integrator's output common mode at the end of phase 1, 40 cycles after power-up, read 30.63 mV from vcmr at fast_hot sample 4, against its 30 mV row. It read 29.76 mV in the run at commit 3c2a00e, before the clock generator's two-stage delay, and 30.07 mV with legrim_ctrl driving rst (``signoff sim signoff/legrim.toml startup --corner fast_hot,slow_cold --samples 6``). Without mismatch it is 17 mV at fast_hot, so the samples' spread rides on a systematic error at the end of phase 1. It is not mended yet and is on the pending list with its figure.
+
+Sign-off run time
+   The sign-off run simulates more cycles than the plan's 11,000 modulator-cycle equivalents. Three changes were made to the trim bench, which holds most of them. The first (commit eeecac2) ran each sample as one transient at 27 °C for the whole search, with the code changed between reads in ngspice's pipe mode, and one transient at each of -40 and 85 °C with the supply stepped between two reads. The second (commit aafc63a) cut the reset hold before the first read from 24 to 8 cycles once start-up was mended. With both, the CI run at commit 3c2a00e simulated 494 first-integrator cycles a sample and about 12,700 equivalents in all. The third (commit 7599455) shortened each read's slot from 47 to 45 cycles with 2-cycle freezes and the atest read 0.65 µs into each freeze, which gave 474 cycles a sample and the same trim codes and residuals within 0.01 mV at tt on the schematic integrator. The CI run at commit 9592a0d then simulated about 12,700 equivalents by each bench's cycles_simulated, with the clock generator's ten cycles a run counted from its deck: the bitstream rows 4,144, the trim rows 7,374 and the rest about 1,170. The rest is set by the specification and the plan: six or more reads a search, two temperatures that cannot share a transient, 14 bitstream runs of 296 cycles and, with legrim_ctrl driving rst, 30 more cycles a bitstream run for its power-up reset.
+
 Layout of the first integrator
 ------------------------------
 

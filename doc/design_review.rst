@@ -76,7 +76,7 @@ The plan was reviewed against the specification before design work, by working c
      - No port marks the calibration freeze or sets its length, so a tester that waits 1 ms leaks about 10 mV from the summing nodes into the second read.
      - serious
      - legrim_ctrl gets host ports with start and a frozen flag, and each freeze lasts a fixed 25 cycles and then resumes by itself.
-     - Pending: legrim_ctrl and ctrl_bench, which must check both.
+     - ctrl_bench, the Icarus testbench of legrim_ctrl around the model, which checks that both freezes last exactly 25 cycles with frozen high and en low and end by themselves, and the planted fault with a 31-cycle window, which must fail it.
    * - 14
      - The phase-margin benches build the integrator's load from schematic capacitors, so the extracted array wiring and atest routing of legrim_int1 (about 0.2 pF an output, 14% of the frozen load) are missing, and 55.5° on the bench is about 52° in silicon.
      - serious

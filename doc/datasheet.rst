@@ -1,0 +1,175 @@
+Legrim datasheet
+================
+
+Legrim is a hard analog macro for SKY130 that converts the microphone signal of a hearing-aid channel into a single-bit stream. It is a second-order, fully differential switched-capacitor delta-sigma modulator sampling at 2.56 MHz with an oversampling ratio of 128, so its signal band is 10 kHz. The loop is a Boser-Wooley pair of delaying integrators (a1 = b1 = 0.4, a2 = b2 = 0.5) and one comparator, and both integrators sample on the bottom plate. The input offset is trimmed at wafer sort through a 6-bit signed capacitor DAC at the first integrator, and the control logic legrim_ctrl runs the power-up reset and the offset measurement for the host. A decimation filter is not part of the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Sample rate
+     - 2.56 MHz
+   * - Signal band
+     - 10 kHz (OSR 128)
+   * - Full scale
+     - ±0.8 V differential (vrefp - vrefn)
+   * - Input common mode
+     - 0.8 V ±50 mV
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 °C
+   * - Trim range and step
+     - ±15.5 mV in 0.5 mV steps
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                vrefp vrefn                                   clk   en
+                  |    |                                        |    |
+                  v    v                                   +----+----+----+
+     inp ---->+-------------+ o1p  +-------------+ o2p     | legrim_clkgen |
+              | legrim_int1 |----->| legrim_int2 |----->+  +---------------+
+     inn ---->|  legrim_ota1|----->|  legrim_ota2|----->|    p1 p1d p2 p2d strobe
+              |  trim DAC   | o1m  |             | o2m  |
+              +-------------+      +-------------+      v
+                ^    |  ^               ^        +-------------------+
+      trim[5:0] |    |  | dout, doutb   |        | legrim_comparator |----> dout
+      rst, cal -+    |  +---------------+--------+-------------------+
+                     v
+               atestp, atestn          legrim_bias: ibias -> bias and common-mode levels
+
+legrim_int1 holds the first OTA (a two-stage amplifier with a telescopic NMOS-input first stage, cascode compensation and switched-capacitor common-mode feedback on each stage), the sampling and integrating capacitors Cs1 (2 pF a side) and Ci1 (5 pF a side), the switches and the trim DAC. legrim_int2 is the same circuit at half the currents with Cs2 = 0.5 pF and Ci2 = 1 pF. legrim_clkgen makes the two non-overlapping phases, their delayed copies for the bottom-plate switches and the comparator's strobe. legrim_bias mirrors ibias into the amplifiers' bias and makes the common-mode levels vcmx and vcmr.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - in
+     - differential input, x = (inp - inn) / 0.8 V in full-scale units
+   * - vrefp, vrefn
+     - in
+     - 1.2 V and 0.4 V from the chip's reference buffer
+   * - clk
+     - in
+     - 2.56 MHz, 50% duty cycle
+   * - ibias
+     - in
+     - 10 µA sunk into a diode-connected NMOS
+   * - rst
+     - in
+     - reset of both integrators, from legrim_ctrl
+   * - cal
+     - in
+     - offset measurement mode, from legrim_ctrl
+   * - en
+     - in
+     - phase enable, from legrim_ctrl. Low holds every switch open and freezes both integrators
+   * - trim0 to trim5
+     - in
+     - offset trim code from legrim_ctrl's trim register. trim5 is the sign and trim4 to trim0 the magnitude
+   * - dout
+     - out
+     - bitstream, 1 for a positive decision
+   * - atestp, atestn
+     - out
+     - first integrator's outputs through a switch and 20 kΩ each, connected only while cal is high
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+Operation
+---------
+
+Phase 1 (clk high) samples the input onto Cs1 and the first integrator's output onto Cs2. Phase 2 (clk low) integrates. Each phase has a delayed copy that opens the bottom-plate switches 2 to 4 ns after the top-plate switches, and the phases never overlap. The comparator decides on the rising edge of clk, while the second integrator holds its output in phase 1, and its SR latch holds dout until the next rising edge. The feedback DAC uses dout in the delayed phase 2. The host must sample dout on the falling edge of clk, which is half a period after the decision and half a period before the next one.
+
+rst shorts each amplifier's outputs together and ties the first integrator's summing nodes to vcmx, so each integrating capacitor leaves reset with its common-mode charge set. The clock must run while rst is high, because the common-mode feedback of both amplifiers is refreshed by the phases. After power-up legrim_ctrl holds rst for at least 32 cycles, the time that both amplifiers' common modes take to settle at the worst corner. The first 32 host samples after the release of rst are settling and must be discarded.
+
+en low holds every switch open, so both integrators keep their charge. The frozen summing nodes leak through the open switches, and the differential output of the first integrator moved by at most 0.036 mV in a 100 µs hold at fast_hot over three mismatch samples (``signoff sim sweeps/legrim_sweeps.toml atest_hold --corner fast_hot --samples 3``, at commit b374a7c). The leak stays under a twentieth of one trim step's drift (0.32 mV) for the whole 100 µs, so an atest read may be taken at any time inside the 25-cycle freeze of the calibration sequence.
+
+Control logic
+-------------
+
+legrim_ctrl is synthesised with the chip's standard cells and placed beside the macro, on the same clock. It drives rst, cal, en and trim0 to trim5, and every output changes on the rising edge of clk, when the comparator decides and before any phase switch closes. The host ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - the modulator clock
+   * - por_n
+     - in
+     - power-on reset, asserted asynchronously and released through a two-stage synchroniser
+   * - cal_start
+     - in
+     - a rising edge starts the calibration sequence
+   * - trim_code[5:0], trim_load
+     - in
+     - trim code from the tester or the fuses, loaded while trim_load is high
+   * - frozen
+     - out
+     - high during each 25-cycle freeze of the calibration sequence, while atest may be read
+   * - busy
+     - out
+     - high from power-up or cal_start until the sequence has ended
+
+While por_n is low, rst is high, en is high, cal is low, the trim register is cleared and busy is high. After por_n rises, rst stays high for 34 cycles (two synchroniser cycles and 32 reset cycles), which covers the common-mode settling of both amplifiers. cal_start and trim_load pass two synchroniser stages, so cal, busy and trim respond on the third rising edge after them, and trim_code must be held until the third rising edge after trim_load falls. A cal_start edge that arrives while busy is high is ignored.
+
+Offset calibration
+------------------
+
+The input offset is measured at wafer sort with the inputs shorted at the common mode. On a rising edge of cal_start legrim_ctrl runs the sequence below. While cal is high both bottom plates of Cs1 sit on vcmr in both phases, so neither the input nor the feedback DAC reaches the first integrator, and the atest switches connect its outputs to the tester.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - rst
+     - en
+     - frozen
+   * - reset with cal high
+     - 8
+     - 1
+     - 1
+     - 0
+   * - release
+     - 1
+     - 0
+     - 1
+     - 0
+   * - first freeze, first atest read
+     - 25
+     - 0
+     - 0
+     - 1
+   * - drift window
+     - 32
+     - 0
+     - 1
+     - 0
+   * - second freeze, second atest read
+     - 25
+     - 0
+     - 0
+     - 1
+   * - cal low, power-up reset
+     - 32
+     - 1
+     - 1
+     - 0
+
+The drift is the second read less the first, so the step that the release of reset leaves on Ci1 drops out. One trim step moves the drift by 6.4 mV (0.5 mV of input offset times a1 = 0.4 times 32 cycles). The search takes the sign bit from the untrimmed drift, binary-searches the magnitude on the drift's sign, then compares the final magnitude with its neighbour and keeps the smaller drift, so the residual is rounded. An offset beyond the range is reported when the drift at magnitude 31 still has the untrimmed sign and exceeds half a step. Trimming runs at 27 °C and 1.8 V, and the code is then written through trim_code and trim_load.
