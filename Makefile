@@ -26,7 +26,7 @@ build/schematic/legrim_int1.spice: circuits/legrim_int1.spice circuits/legrim_ot
 	mkdir -p build/schematic
 	cat $^ > $@
 
-# legrim_ctrl compiled for ngspice's d_cosim, which the bitstream and startup decks load from $ROOT
+# legrim_ctrl compiled for ngspice's d_cosim, which the startup deck loads from $ROOT
 cosim: build/cosim/legrim_ctrl_cosim.vvp
 
 build/cosim/legrim_ctrl_cosim.vvp: rtl/legrim_ctrl.sv benches/legrim_ctrl_cosim.sv
@@ -38,7 +38,7 @@ picture: build/gds/legrim_int1.gds
 	$(PYTHON) layout/picture.py build/gds/legrim_int1.gds doc/legrim_int1.png
 
 bitstream: setup layout cosim
-	@echo "bitstream at $(CORNER), x = -0.5, 0 and +0.5 and the input common-mode cases: about 326 modulator cycles a run;"
+	@echo "bitstream at $(CORNER), x = -0.5, 0 and +0.5 and the input common-mode cases: about 296 modulator cycles a run;"
 	@echo "each run's deck and log go to build/bitstream/spec/bitstream/<corner>_<x>/run.log"
 	$(SIGNOFF) sim signoff/legrim.toml bitstream --corner $(CORNER) --out build/bitstream
 

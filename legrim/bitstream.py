@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from legrim import model
+
 SETTLE_CYCLES = 32
 MEASURED_CYCLES = 256
 
@@ -75,19 +77,41 @@ def measure(path, xin, vdd):
     return mean, abs(mean - xin), len(falling_edges(time, clock, threshold)), resets
 
 
+def model_mean(folder, path, xin, vdd):
+    """Fit the model at the run's corner and run it with the transistor run's reset and window."""
+    time, (_, _, reset) = read_wrdata(path, 3)
+    release = release_time(time, reset, vdd / 2)
+    fit = model.fit_from_environment(os.path.join(folder, "model"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    bits, _ = model.run(fit.parameters, os.path.join(folder, "model"), MEASURED_CYCLES, settle=SETTLE_CYCLES,
+                        x=xin, release=release, seed=seed, name="bitstream")
+    return bitstream_mean(bits), fit
+
+
 def main():
     try:
         folder = os.environ.get("SIGNOFF_DIR", ".")
         xin = float(os.environ["SIGNOFF_XIN"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        mean, error, cycles, resets = measure(os.path.join(folder, "bitstream.txt"), xin, vdd)
+        path = os.path.join(folder, "bitstream.txt")
+        mean, error, cycles, resets = measure(path, xin, vdd)
     except (KeyError, ValueError, BitstreamError) as error:
         print(f"bitstream: {error}", file=sys.stderr)
         return 1
     print(f"cycles_simulated = {cycles}")
     print(f"reset_cycles_in_window = {resets}")
     print(f"bitstream_mean = {mean:.6f}")
-    print(f"mean_error = {error:.6f}")
+    print(f"mean_error = {error:.6f}", flush=True)
+
+    # a model that cannot be fitted leaves model_difference unprinted, so only its own row fails
+    try:
+        modelled, fit = model_mean(folder, path, xin, vdd)
+    except (model.ModelError, BitstreamError, OSError, ValueError) as error:
+        print(f"bitstream: no model comparison: {error}", file=sys.stderr)
+        return 0
+    print("\n".join(model.report(fit)))
+    print(f"model_bitstream_mean = {modelled:.6f}")
+    print(f"model_difference = {abs(modelled - mean):.6f}")
     return 0
 
 

@@ -1,0 +1,412 @@
+"""Real-number model of the modulator, fitted from the product's block simulations and run in Icarus."""
+
+import argparse
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from legrim import loopgain, noise_estimate, sndr, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "legrim_modulator.sv"
+MODEL_BENCH = ROOT / "model" / "legrim_model_bench.sv"
+BENCHES = ROOT / "benches"
+
+PERIOD = 390.625e-9
+FULL_SCALE = 0.8
+RESET_CYCLES = 8
+NOMINAL_TRIM_STEP = 0.5e-3
+# settling time left in a phase once the gaps and the delayed edges are taken off
+PHASE_TIME = 180e-9
+
+# the step deck flips the decision at 20 ns, a step of twice a1 and a2 times full scale
+STEP_TIME = 20e-9
+SLEW_LEVELS = (0.3, 0.7)
+
+TRIM_SETTLE = 256
+TRIM_LENGTH = 4096
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)(.*?)^\s*\.ends", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Parameters:
+    temperature_c: float = 27.0
+    cs1_f: float = 2.0e-12
+    phase_time_s: float = PHASE_TIME
+    ota1_dc_gain_db: float = 72.0
+    ota1_loop_ugf_hz: float = 25.0e6
+    ota1_beta: float = 0.56
+    ota1_phase_margin_deg: float = 60.0
+    ota1_slew_v_per_us: float = 8.0
+    ota1_offset_v: float = 0.0
+    ota1_noise_inband_v: float = 8.0e-6
+    ota1_noise_white_v_rthz: float = 10.0e-9
+    ota2_dc_gain_db: float = 66.0
+    ota2_loop_ugf_hz: float = 25.0e6
+    ota2_beta: float = 0.6
+    ota2_phase_margin_deg: float = 60.0
+    ota2_slew_v_per_us: float = 8.0
+    ota2_offset_v: float = 0.0
+    comparator_offset_v: float = 0.0
+    trim_step_v: float = NOMINAL_TRIM_STEP
+
+    @classmethod
+    def ideal(cls):
+        # values that drive every error term of the model to exactly zero
+        return cls(cs1_f=1e300, ota1_dc_gain_db=1e6, ota1_loop_ugf_hz=1e300, ota1_slew_v_per_us=1e300,
+                   ota1_noise_inband_v=0.0, ota1_noise_white_v_rthz=0.0, ota2_dc_gain_db=1e6,
+                   ota2_loop_ugf_hz=1e300, ota2_slew_v_per_us=1e300)
+
+    def write(self, path):
+        lines = []
+        for name, value in dataclasses.asdict(self).items():
+            value = float(value)
+            if not math.isfinite(value):
+                raise ModelError(f"parameter {name} = {value} is not finite")
+            lines.append(f"{name} = {value!r}")
+        Path(path).write_text("\n".join(lines) + "\n")
+
+    @classmethod
+    def read(cls, path):
+        known = {field.name for field in dataclasses.fields(cls)}
+        values = {}
+        for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+            if not line.strip() or line.lstrip().startswith("#"):
+                continue
+            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+            if not match or match.group(1) not in known:
+                raise ModelError(f"{path}:{number}: not a model parameter: {line.strip()}")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{path}:{number}: {match.group(1)} is not a number") from None
+            if not math.isfinite(value):
+                raise ModelError(f"{path}:{number}: {match.group(1)} is not finite")
+            values[match.group(1)] = value
+        return cls(**values)
+
+    def noise_inband_v(self):
+        """In-band input noise that the model draws, as the estimate adds its parts."""
+        kelvin = self.temperature_c + 273.15
+        ktc = 4 * noise_estimate.BOLTZMANN * kelvin / (self.cs1_f * noise_estimate.OSR)
+        folded = self.ota1_noise_white_v_rthz ** 2 * math.pi / 2 * self.ota1_loop_ugf_hz / noise_estimate.OSR
+        return math.sqrt(ktc + folded + self.ota1_noise_inband_v ** 2)
+
+
+@dataclasses.dataclass
+class Fit:
+    parameters: Parameters
+    notes: list
+    figures: dict
+    cycles: float
+
+
+# decks at the run's corner
+
+def header_text(environment):
+    """The run's models and corner; a deck's post finds them at the head of its own run.sp."""
+    path = Path(environment.get("SIGNOFF_HEADER", ""))
+    if path.is_file():
+        return path.read_text()
+    deck = Path(environment.get("SIGNOFF_DIR", ".")) / "run.sp"
+    if not deck.is_file():
+        raise ModelError("neither $SIGNOFF_HEADER nor the run's run.sp can be read")
+    lines = deck.read_text().splitlines()
+    try:
+        end = next(k for k, line in enumerate(lines) if line.strip().lower() == ".include cells.spice")
+    except StopIteration:
+        raise ModelError(f"{deck}: no cells include, so the header cannot be found") from None
+    return "\n".join(lines[1:end]) + "\n"
+
+
+def subcircuits(text):
+    return {match.group(1).lower(): match.group(2) for match in SUBCIRCUIT.finditer(text)}
+
+
+def compose(deck, header, netlist, params=None):
+    """A bench deck on the run's models and cells, with the cells' own includes dropped."""
+    cells = subcircuits(Path(netlist).read_text())
+    product = set()
+    for path in sorted((ROOT / "circuits").glob("*.spice")):
+        product |= set(subcircuits(path.read_text()))
+    lines = deck.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".end":
+            continue
+        if words and words[0].lower() == ".include":
+            path = ROOT / words[1].strip("\"'")
+            if set(subcircuits(path.read_text())) <= set(cells):
+                continue
+            line = f".include {path}"
+        body.append(line)
+    text = "\n".join(body)
+
+    # an extracted cell holds only kit devices, and its inner nodes are named xdut.x1_n
+    for cell, content in cells.items():
+        if set(re.findall(r"\w+", content.lower())) & product:
+            continue
+        joined = re.sub(r"\n\+", " ", text)
+        for instance in re.findall(rf"(?im)^(x\S*)[ \t].*[ \t]{re.escape(cell)}(?!\S)", joined):
+            text = re.sub(rf"(?i)(?<![\w.])({re.escape(instance)}\.)((?:x[\w\[\]]*\.)+)",
+                          lambda match: match[1] + match[2].replace(".", "_"), text)
+
+    extra = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
+    return f"{lines[0]}\n{header}\n.include {netlist}\n{text}\n{extra}.end\n"
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    failure = FAILURE.search(output)
+    if done.returncode != 0 or failure:
+        where = failure.group(0).strip() if failure else f"exit code {done.returncode}"
+        raise ModelError(f"{name}: ngspice failed ({where}); see {log}")
+    try:
+        loopgain.check_operating_point(log)
+    except loopgain.LoopDataError as error:
+        raise ModelError(str(error)) from None
+    return output
+
+
+def printed(name, text):
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ModelError(f"{name} missing or repeated in the simulator's output")
+    return float(found[0])
+
+
+def step_slew(path):
+    """Slew rate of each output in V/us, from the 30 to 70% part of its step."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 4 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: not a record of two outputs")
+    time = data[:, 0]
+    rates = []
+    for column in (1, 3):
+        output = data[:, column]
+        before = output[time <= STEP_TIME][-1]
+        size = output[-1] - before
+        if abs(size) < 0.1:
+            raise ModelError(f"{path}: output {column // 2 + 1} moved only {size:.3g} V")
+        share = (output - before) / size
+        crossings = []
+        for level in SLEW_LEVELS:
+            index = np.nonzero((share[:-1] < level) & (share[1:] >= level))[0]
+            if index.size == 0:
+                raise ModelError(f"{path}: output {column // 2 + 1} never crosses {level:.0%} of its step")
+            k = index[-1]
+            crossings.append(time[k] + (level - share[k]) / (share[k + 1] - share[k]) * (time[k + 1] - time[k]))
+        rates.append((SLEW_LEVELS[1] - SLEW_LEVELS[0]) * abs(size) / (crossings[1] - crossings[0]) / 1e6)
+    return rates
+
+
+def loop_figures(folder, filename):
+    try:
+        return loopgain.figures(*loopgain.read_wrdata(folder / filename))
+    except (OSError, loopgain.LoopDataError) as error:
+        raise ModelError(f"{filename}: {error}") from None
+
+
+def ota_offset(output_offset, dc_gain_db):
+    # the bench's dc loop puts a fiftieth of the differential output back on the gates
+    return output_offset * (1 / 50 + 10 ** (-dc_gain_db / 20))
+
+
+def fit(folder, header, netlist, temp_c, xcm=None):
+    """Parameters at the corner of the header and netlist, from the product's own benches."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    params = {"xcm": xcm} if xcm is not None else None
+    notes = []
+
+    # amplifiers in their own networks
+    log1 = simulate(folder, "ota1_ac", compose(BENCHES / "ota1_ac.sp", header, netlist, params))
+    ota1 = loop_figures(folder, "ota1_phase2.txt")
+    log2 = simulate(folder, "ota2_ac", compose(BENCHES / "ota2_ac.sp", header, netlist))
+    ota2 = loop_figures(folder, "ota2_phase2.txt")
+
+    # noise estimate
+    simulate(folder, "noise", compose(BENCHES / "noise.sp", header, netlist))
+    try:
+        parts = noise_estimate.read_parts(folder / "noise.log")
+    except noise_estimate.NoiseDataError as error:
+        raise ModelError(str(error)) from None
+    noise_loop = loop_figures(folder, "noise_loop.txt")
+    estimate = noise_estimate.estimate(parts["noise_cs1_f"], parts["noise_ota_inband_vrms"],
+                                       parts["noise_ota_white_vrthz"], parts["noise_top_parasitic_f"],
+                                       noise_loop["ugf_hz"], temp_c)
+
+    # slew
+    step_log = simulate(folder, "slew_step", compose(BENCHES / "slew_step.sp", header, netlist, params))
+    slew1, slew2 = step_slew(folder / "slew_step.txt")
+    cycles = printed("cycles_simulated", step_log)
+    notes.append("slew rates are from the feedback step of both integrators in a static phase 2")
+    notes.append("trim step is the nominal 0.5 mV, no code sweep was run")
+    notes.append("comparator offset is taken as zero, since a corner without mismatch has none")
+    notes.append("noise is an estimate from .noise of the phase-2 network plus kT/C")
+
+    parameters = Parameters(
+        temperature_c=temp_c,
+        cs1_f=parts["noise_cs1_f"],
+        phase_time_s=PHASE_TIME,
+        ota1_dc_gain_db=ota1["dc_gain_db"],
+        ota1_loop_ugf_hz=ota1["ugf_hz"],
+        ota1_beta=ota1["beta"],
+        ota1_phase_margin_deg=ota1["phase_margin_deg"],
+        ota1_slew_v_per_us=slew1,
+        ota1_offset_v=ota_offset(printed("output_offset_v", log1), ota1["dc_gain_db"]),
+        ota1_noise_inband_v=estimate["inband"],
+        ota1_noise_white_v_rthz=parts["noise_ota_white_vrthz"],
+        ota2_dc_gain_db=ota2["dc_gain_db"],
+        ota2_loop_ugf_hz=ota2["ugf_hz"],
+        ota2_beta=ota2["beta"],
+        ota2_phase_margin_deg=ota2["phase_margin_deg"],
+        ota2_slew_v_per_us=slew2,
+        ota2_offset_v=ota_offset(printed("output_offset_v", log2), ota2["dc_gain_db"]),
+        comparator_offset_v=0.0,
+        trim_step_v=NOMINAL_TRIM_STEP,
+    )
+    parameters.write(folder / "legrim_model.params")
+    figures = {"noise_estimate_uv": estimate["total"] * 1e6,
+               "model_noise_inband_uv": parameters.noise_inband_v() * 1e6}
+    return Fit(parameters, notes, figures, cycles)
+
+
+def report(result):
+    lines = [f"fit: {note}" for note in result.notes]
+    for name, value in dataclasses.asdict(result.parameters).items():
+        lines.append(f"{name} = {value:.6g}")
+    for name, value in result.figures.items():
+        lines.append(f"{name} = {value:.4f}")
+    lines.append(f"fit_cycles_simulated = {result.cycles:.4g}")
+    return lines
+
+
+def fit_from_environment(folder):
+    environment = os.environ
+    try:
+        netlist = environment["SIGNOFF_NETLIST"]
+        temp_c = float(environment["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"the signoff environment is incomplete: {error}") from None
+    xcm = environment.get("SIGNOFF_XCM")
+    return fit(folder, header_text(environment), netlist, temp_c, float(xcm) if xcm else None)
+
+
+# model runs
+
+def compile_model(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "legrim_model.vvp"
+    if not program.exists():
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(MODEL), str(MODEL_BENCH)],
+                              capture_output=True, text=True)
+        if done.returncode != 0:
+            raise ModelError(f"iverilog failed: {done.stderr.strip()[-500:]}")
+    return program
+
+
+def run(parameters, folder, length, settle=0, x=0.0, amplitude=0.0, tone_bin=0, record=None,
+        release=RESET_CYCLES * PERIOD, seed=1, trim_code=0, cal=False, name="model"):
+    """Host samples of dout (1 or 0) from the first falling clock edge after the release of rst."""
+    folder = Path(folder)
+    program = compile_model(folder)
+    parameter_file = folder / f"{name}.params"
+    out_file = folder / f"{name}.bits"
+    parameters.write(parameter_file)
+    cycles = math.ceil(release / PERIOD) + settle + length + 1
+    arguments = [f"+params={parameter_file}", f"+out={out_file}", f"+x={float(x)!r}",
+                 f"+amplitude={float(amplitude)!r}", f"+tone_bin={int(tone_bin):d}",
+                 f"+record={int(record or length):d}", f"+seed={int(seed):d}", f"+cycles={cycles:d}",
+                 f"+release_ns={float(release) * 1e9!r}", f"+trim={int(trim_code):d}", f"+cal={int(cal)}"]
+    done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
+        raise ModelError(f"vvp failed: {(done.stdout + done.stderr).strip()[-500:]}")
+    try:
+        samples = np.loadtxt(out_file, dtype=int, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {out_file}: {error}") from None
+    reset, bits = samples[:, 0], samples[:, 1]
+    # the host's first sample is a quarter period after the first rise of the clock
+    held = int(np.count_nonzero(reset == 1))
+    expected = max(0, math.ceil((release - 0.75 * PERIOD) / PERIOD))
+    if held != expected or np.any(reset[:held] != 1):
+        raise ModelError(f"model held rst for {held} samples, {expected} expected from a release at {release:.6g} s")
+    start = held
+    bits = bits[start:start + settle + length]
+    if bits.size < settle + length:
+        raise ModelError(f"model gave {bits.size} samples after the release, {settle + length} needed")
+    return bits, cycles
+
+
+# trim on the model
+
+def weighted_mean(bits):
+    """Hann-weighted mean of the +1/-1 bitstream, far finer than the plain mean over a short record."""
+    weights = sndr.window("hann", len(bits))
+    return float(np.sum(weights * (2 * np.asarray(bits) - 1)) / np.sum(weights))
+
+
+def trim_search(parameters, folder, length=TRIM_LENGTH):
+    """The trim search of the transistor bench, with each drift read as the model's input offset at x = 0."""
+
+    def measure(code):
+        bits, _ = run(parameters, folder, length, settle=TRIM_SETTLE, trim_code=code, name=f"trim_{code:+d}")
+        return FULL_SCALE * weighted_mean(bits[TRIM_SETTLE:])
+
+    return trim.search(measure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m legrim.model")
+    parser.add_argument("action", choices=["fit", "trim"], help="fit at the signoff corner, or fit and trim on the model")
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
+    try:
+        result = fit_from_environment(folder)
+        print("\n".join(report(result)), flush=True)
+        if arguments.action == "trim":
+            found = trim_search(result.parameters, folder)
+            print(f"trim_code = {found.code}")
+            print(f"offset_untrimmed_mv = {1e3 * found.untrimmed_drift:.4f}")
+            print(f"offset_trimmed_mv = {1e3 * found.drift:.4f}")
+            print(f"trim_out_of_range = {int(found.out_of_range)}")
+    except (ModelError, trim.TrimError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
