@@ -173,3 +173,169 @@ The input offset is measured at wafer sort with the inputs shorted at the common
      - 0
 
 The drift is the second read less the first, so the step that the release of reset leaves on Ci1 drops out. One trim step moves the drift by 6.4 mV (0.5 mV of input offset times a1 = 0.4 times 32 cycles). The search takes the sign bit from the untrimmed drift, binary-searches the magnitude on the drift's sign, then compares the final magnitude with its neighbour and keeps the smaller drift, so the residual is rounded. An offset beyond the range is reported when the drift at magnitude 31 still has the untrimmed sign and exceeds half a step. Trimming runs at 27 °C and 1.8 V, and the code is then written through trim_code and trim_load.
+
+Results
+-------
+
+The table gives every row of the specification and of the project's own configuration from the clean-clone CI run at commit 9592a0d (``bash .ci/run``, which runs ``signoff run`` on ``signoff/legrim.toml``). Each figure is the worst over the row's corners, and the mismatch rows are worst over 6 fixed-seed samples at each corner that they name. Every bench that holds the first integrator simulated its capacitance extraction, and the other blocks their schematics with estimated wire loads, although signoff labels every row "on the schematic". Rows that the run did not measure are left out and given below the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - bitstream mean error, 256 cycles after 32, x = -0.5, 0, +0.5 FS, typical corner
+     - at most 0.02 FS
+     - 0.007812 FS
+     - tt xin=-0.5
+     - met
+   * - bitstream mean error, 256 cycles after 32, x = -0.5, 0, +0.5 FS
+     - at most 0.02 FS
+     - 0.007812 FS
+     - tt xin=-0.5
+     - met
+   * - first OTA DC gain
+     - at least 66 dB
+     - 71.554 dB
+     - fast_hot
+     - met
+   * - first OTA phase margin with its integrator load
+     - at least 55 deg
+     - 66.234 deg
+     - fast_hot
+     - met
+   * - second OTA phase margin with its integrator load
+     - at least 55 deg
+     - 66.199 deg
+     - fast_hot
+     - met
+   * - cycles from power-up until both OTAs' common modes settle
+     - at most 32 cycles
+     - 16 cycles
+     - fast_hot
+     - met
+   * - input offset after trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and -40 to 85 C
+     - at most 1 mV
+     - 0.33456 mV
+     - tt sample 2
+     - met
+   * - input offset after trim, stretch
+     - at most 0.5 mV
+     - 0.33456 mV
+     - tt sample 2
+     - met  (stretch)
+   * - input offset before trim, reported
+     - no limit mV
+     - 2.5442 mV
+     - tt sample 1
+     - measured  (stretch)
+   * - in-band input noise at 85 C, estimate from .noise plus kT/C
+     - at most 20 uV
+     - 13.769 uV
+     - fast_hot temp=85
+     - met
+   * - power from vdd, the references and the bias input
+     - at most 1.2 mW
+     - 1.0179 mW
+     - tt
+     - met
+   * - area of the drawn first integrator, reported
+     - no limit um2
+     - 93252 um2
+     - the bounding box of legrim_int1
+     - measured (stretch)
+   * - cal drift against code at 0, +-1, +-4, +-16 and +-31: worst departure from 6.4 mV a code
+     - at most 10 %
+     - 7.8619 %
+     - fast_hot
+     - met
+   * - cal drift falls with every step of the swept codes (1 for monotonic)
+     - at least 1
+     - 1
+     - slow_cold
+     - met
+   * - residual after trim of the first integrator with a 3 mV offset in series with the OTA gate
+     - at most 1 mV
+     - 0.20646 mV
+     - tt
+     - met
+   * - summing-node common mode against vcmx at the start of each cal window, entered from power-up
+     - at most 30 mV
+     - 0.26983 mV
+     - slow_cold sample 6
+     - met
+   * - Vds - Vdsat of the OTA1 tail at the start of each cal window, entered from power-up
+     - at least 0 V
+     - 0.095979 V
+     - fast_hot sample 1
+     - met
+   * - first integrator, 0.48 V differential step: settling error 180 ns into phase 2 against the end of the phase
+     - at most 0.0001
+     - 4.1668e-07
+     - tt
+     - met
+   * - first integrator, 0.48 V differential step: error 180 ns into phase 2 against the ideal charge transfer
+     - at most 0.001
+     - 8.6419e-05
+     - tt
+     - met
+   * - least Vds - Vdsat of the first OTA's stack with the input common mode 50 mV off 0.8 V
+     - at least 0.05 V
+     - 0.0651 V
+     - slow_cold xcm=0.75
+     - met
+   * - bitstream mean error at x = +0.5 with the input common mode 50 mV off 0.8 V
+     - at most 0.02 FS
+     - 0.007812 FS
+     - slow_cold xcm=0.85 xin=0.5
+     - met
+   * - reset cycles inside the 256-cycle window, counted from the release of rst
+     - at most 0
+     - 0
+     - tt xin=-0.5
+     - met
+   * - comparator input offset at 0.8 V common mode, binary search over 12 cycles
+     - at most 100 mV
+     - 77.901 mV
+     - fast_hot sample 2
+     - met
+   * - smallest non-overlap gap between the phases, every edge of p1, p1d, p2, p2d and complements
+     - at least 2 ns
+     - 2.357 ns
+     - fast_hot sample 1
+     - met
+   * - strobe rise before p1d rise
+     - at least 1 ns
+     - 2.629 ns
+     - fast_hot sample 5
+     - met
+   * - strobe rise after the last phase-2 edge
+     - at least 1 ns
+     - 2.192 ns
+     - fast_hot sample 1
+     - met
+   * - p1d and p2d after p1 and p2, least of the rising and falling edges
+     - at least 2 ns
+     - 2.411 ns
+     - fast_hot sample 2
+     - met
+   * - p1d and p2d after p1 and p2, greatest of the rising and falling edges
+     - at most 4 ns
+     - 3.572 ns
+     - slow_cold sample 2
+     - met
+   * - first integrator output common mode against vcmr at the end of phase 1, cycle 40 after power-up
+     - at most 30 mV
+     - 30.628 mV
+     - fast_hot sample 4
+     - missed
+   * - first integrator output common mode against vcmr at the end of phase 2, cycle 40 after power-up
+     - at most 30 mV
+     - 21.309 mV
+     - slow_cold sample 4
+     - met
+
+The model's SNDR (-6 dBFS tone at 977 Hz, 65,536 cycles, 10 kHz band) read 82.72 dB at tt and 82.49 dB at fast_hot in single runs of ``signoff sim signoff/legrim.toml model_sndr`` at commit 6594ffa, against at least 80 dB. The control logic's rows were met by single runs of ctrl_bench, ctrl_reset and ctrl_flow: 0 failures, 0 unknown outputs, 0 route violations, 1.123 ns of setup slack at the slow corner and 0.136 ns of hold slack at the fast corner. The row of the first integrator's output common mode at the end of phase 1 is missed by 0.63 mV at one mismatch sample and is on the pending list.
