@@ -26,7 +26,7 @@ build/schematic/legrim_int1.spice: circuits/legrim_int1.spice circuits/legrim_ot
 	mkdir -p build/schematic
 	cat $^ > $@
 
-# legrim_ctrl compiled for ngspice's d_cosim, which the startup deck loads from $ROOT
+# legrim_ctrl compiled for ngspice's d_cosim, which benches/ctrl_cosim.spice loads from $ROOT
 cosim: build/cosim/legrim_ctrl_cosim.vvp
 
 build/cosim/legrim_ctrl_cosim.vvp: rtl/legrim_ctrl.sv benches/legrim_ctrl_cosim.sv

@@ -142,7 +142,10 @@ Sign-off run time
    The sign-off run simulates more cycles than the plan's 11,000 modulator-cycle equivalents. Three changes were made to the trim bench, which holds most of them. The first (commit eeecac2) ran each sample as one transient at 27 °C for the whole search, with the code changed between reads in ngspice's pipe mode, and one transient at each of -40 and 85 °C with the supply stepped between two reads. The second (commit aafc63a) cut the reset hold before the first read from 24 to 8 cycles once start-up was mended. With both, the CI run at commit 3c2a00e simulated 494 first-integrator cycles a sample and about 12,700 equivalents in all. The third (commit 7599455) shortened each read's slot from 47 to 45 cycles with 2-cycle freezes and the atest read 0.65 µs into each freeze, which gave 474 cycles a sample and the same trim codes and residuals within 0.01 mV at tt on the schematic integrator. The CI run at commit 9592a0d then simulated about 12,700 equivalents by each bench's cycles_simulated, with the clock generator's ten cycles a run counted from its deck: the bitstream rows 4,144, the trim rows 7,374 and the rest about 1,170. The rest is set by the specification and the plan: six or more reads a search, two temperatures that cannot share a transient, 14 bitstream runs of 296 cycles and, with legrim_ctrl driving rst, 30 more cycles a bitstream run for its power-up reset.
 
 Bitstream runs past their time-out
-   With legrim_ctrl driving rst, a bitstream run is 326 cycles, and with the machine loaded one took 29 minutes and eight others were still running at the bench's 30-minute time-out in the CI run at commit bbe0471, which was stopped there (about 5 s a cycle against 3 s in the run at commit 9592a0d). The time-out is a guard against a hung run, not a limit on the run's length, so it was raised to 60 minutes. A 326-cycle run with legrim_ctrl was also still going after 20 CPU-minutes with the machine otherwise quiet, against about 11 for the 296-cycle run before, so the bitstream deck went back to its own control sources while the slowdown is found. The startup deck, 43 cycles, keeps legrim_ctrl.
+   With legrim_ctrl driving rst, a bitstream run is 326 cycles, and with the machine loaded one took 29 minutes and eight others were still running at the bench's 30-minute time-out in the CI run at commit bbe0471, which was stopped there (about 5 s a cycle against 3 s in the run at commit 9592a0d). The time-out is a guard against a hung run, not a limit on the run's length, so it was raised to 60 minutes. A 326-cycle run with legrim_ctrl was also still going after 20 CPU-minutes with the machine otherwise quiet, against about 11 for the 296-cycle run before, so the bitstream deck went back to its own control sources while the slowdown is found.
+
+Reset release after power-up under mismatch
+   With legrim_ctrl in the startup deck, rst is released 34 cycles after por_n. Without mismatch both amplifiers' common modes settled in 6 cycles at fast_hot and 7 at slow_cold, but in 8 of 12 mismatch samples the release kicked the first integrator's output common mode past 30 mV, and settle_cycles read 33 to 41 (``signoff sim signoff/legrim.toml startup --corner fast_hot,slow_cold --samples 6`` with the deck of commit bbe0471). The deck went back to its own sources, and the kick is on the pending list.
 
 Layout of the first integrator
 ------------------------------
