@@ -70,6 +70,8 @@ cstrobe strobe 0 20f
 
 .control
 save v(atestp) v(atestn) v(clk) v(en)
+* the leak is tens of microvolts, so the solver runs at reltol 1e-4
+option reltol=1e-4
 * the phases are held through the freeze, so a 50 ns step resolves the leak
 let tstop = 390.625e-9/4 + 17*390.625e-9 + 100e-6 + 1e-6
 tran 2n $&tstop 0 50n uic
