@@ -58,6 +58,8 @@ signoff: setup layout cosim
 	  [ $$result -eq 0 ] || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
+	echo "cycles and CPU of every run, from each run's cycles_simulated and cpu_seconds:"; \
+	$(PYTHON) -m legrim.cpu table $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
 	exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ota1_ac CORNER=slow_cold

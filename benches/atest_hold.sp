@@ -76,5 +76,8 @@ option reltol=1e-4
 let tstop = 390.625e-9/4 + 17*390.625e-9 + 100e-6 + 1e-6
 tran 2n $&tstop 0 50n uic
 wrdata atest.txt v(atestp) v(atestn) v(en)
+
+* simulator cpu time
+shell python3 $ROOT/legrim/cpu.py deck
 .endc
 .end

@@ -170,6 +170,11 @@ echo "supply_ua = $&supply_ua"
 echo "disabled_high_v = $&disabled_high_v"
 echo "disabled_low_v = $&disabled_low_v"
 echo "restart_ns = $&restart_ns"
+let cycles_simulated = 3926.25e-9/t
+echo "cycles_simulated = $&cycles_simulated"
+
+* simulator cpu time
+shell python3 $ROOT/legrim/cpu.py deck
 .endc
 
 .end

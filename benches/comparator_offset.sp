@@ -66,6 +66,9 @@ echo "cycles_simulated = $&cycles"
 echo "offset_resolution_mv = $&resolution_mv"
 echo "comparator_offset_mv = $&comparator_offset_mv"
 echo "comparator_offset_abs_mv = $&comparator_offset_abs_mv"
+
+* simulator cpu time
+shell python3 $ROOT/legrim/cpu.py deck
 .endc
 
 .end

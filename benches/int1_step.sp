@@ -100,5 +100,8 @@ echo "dynamic_error_180ns = $&dynamic_error"
 echo "held_error = $&held_error"
 echo "phase2_ns = $&phase"
 echo "cycles_simulated = $&cycles"
+
+* simulator cpu time
+shell python3 $ROOT/legrim/cpu.py deck
 .endc
 .end

@@ -127,6 +127,9 @@ let white = noise3.inoise_spectrum[1]
 echo "noise_ota_1khz_vrthz = $&flicker"
 echo "noise_ota_white_vrthz = $&white"
 echo "noise_top_parasitic_f = 50e-15"
+
+* simulator cpu time
+shell python3 $ROOT/legrim/cpu.py deck
 .endc
 
 .end

@@ -154,6 +154,9 @@ let vsum = v(sump) - v(summ)
 let vgate = v(gatep) - v(gatem)
 let vout = v(outp) - v(outm)
 wrdata ota1_frozen.txt vsum vgate vout
+
+* simulator cpu time
+shell python3 $ROOT/legrim/cpu.py deck
 .endc
 
 .end

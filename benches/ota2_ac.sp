@@ -134,6 +134,9 @@ let vsum = v(sump) - v(summ)
 let vgate = v(gatep) - v(gatem)
 let vout = v(outp) - v(outm)
 wrdata ota2_frozen.txt vsum vgate vout
+
+* simulator cpu time
+shell python3 $ROOT/legrim/cpu.py deck
 .endc
 
 .end

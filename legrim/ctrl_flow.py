@@ -10,6 +10,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from legrim import cpu
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "legrim_ctrl"
 PLATFORM = "sky130hd"
@@ -176,6 +178,7 @@ def main():
     print(f"route_violations = {router_errors + antenna_nets + gds_errors}")
     print(f"setup_slack_ns = {slack['slow']:.3f}")
     print(f"hold_slack_ns = {slack['fast']:.3f}")
+    print(f"cpu_seconds = {cpu.own_seconds():.2f}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from legrim import model, sndr
+from legrim import cpu, model, sndr
 
 SAMPLE_RATE = 2.56e6
 BAND_HZ = 10e3
@@ -42,6 +42,7 @@ def main():
     print(f"tone_hz = {TONE_BIN * SAMPLE_RATE / RECORD:.2f}")
     print(f"cycles_simulated = {cycles}")
     print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started:.2f}")
+    print(f"cpu_seconds = {cpu.own_seconds():.2f}")
     return 0
 
 

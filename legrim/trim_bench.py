@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from legrim import headroom, trim
+from legrim import cpu, headroom, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
@@ -334,6 +334,7 @@ def main(argv=None):
     except (BenchError, trim.TrimError, OSError, ValueError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
+    report("cpu_seconds", cpu.own_seconds())
     return 0
 
 

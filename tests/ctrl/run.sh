@@ -13,3 +13,10 @@ esac
 mkdir -p "$out"
 iverilog -g2012 -Wall -s "$bench" -o "$out/$bench.vvp" $sources
 vvp -n "$out/$bench.vvp"
+
+# processor time of this script's children, as "0m1.234s 0m0.056s" on the second line of times
+times | awk 'NR == 2 {
+  total = 0
+  for (field = 1; field <= 2; field++) { split($field, part, "m"); total += part[1] * 60 + part[2] }
+  printf "cpu_seconds = %.2f\n", total
+}'
