@@ -26,6 +26,9 @@ LAYERS = {
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+# Net names of the met2 tracks, on a layer of no tool. The layout script takes them for the
+# extraction's inner labels and strips them before it writes the GDS.
+TRACK_NAME = (255, 0)
 
 METALS = ["li", "met1", "met2", "met3", "met4"]
 
@@ -88,6 +91,10 @@ class Canvas:
     def label(self, metal, text, x, y):
         trans = db.Trans(db.Point(snap(x), snap(y)))
         self.cell.shapes(self.layer(TEXT[metal])).insert(db.Text(text, trans))
+
+    def name_track(self, net, x, y):
+        trans = db.Trans(db.Point(snap(x), snap(y)))
+        self.cell.shapes(self.layer(TRACK_NAME)).insert(db.Text(net, trans))
 
     def pin(self, metal, text, x1, y1, x2, y2):
         self.rect(metal, x1, y1, x2, y2)
@@ -260,11 +267,13 @@ def mos_row(canvas, model, x0, y0, finger_width, length, gates, columns,
     for net, yt in track_y.items():
         if net is not None:
             canvas.rect("met2", left_extent, yt - TRACK / 2, right_extent, yt + TRACK / 2)
+            canvas.name_track(net, (left_extent + right_extent) / 2, yt)
             row.tracks.setdefault(net, []).append((yt, left_extent, right_extent))
     if gate_tracks:
         for net, yg in gate_y.items():
             if net is not None:
                 canvas.rect("met2", left_extent, yg - TRACK / 2, right_extent, yg + TRACK / 2)
+                canvas.name_track(net, (left_extent + right_extent) / 2, yg)
                 row.tracks.setdefault(net, []).append((yg, left_extent, right_extent))
 
     low = min(gate_y.values()) - TRACK / 2 if gate_tracks else y0 - 0.505

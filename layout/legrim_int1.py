@@ -7,6 +7,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import arrays  # noqa: E402
 import ota1  # noqa: E402
 import switches  # noqa: E402
+from devices import TRACK_NAME  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 NAME = "legrim_int1"
 PORTS = ["inp", "inn", "outp", "outm", "sump", "sumn", "ota_inp", "ota_inm", "vrefp", "vrefn",
@@ -98,9 +101,25 @@ def labels_of(layout, cell):
     return found
 
 
+def track_names(layout, cell):
+    """Net and point in um of every named met2 track of a cell and its children."""
+    found = []
+    index = layout.find_layer(*TRACK_NAME)
+    if index is None:
+        return found
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            point = (shapes.trans() * shape.text).position()
+            found.append((shape.text_string, point.x * layout.dbu, point.y * layout.dbu))
+        shapes.next()
+    return found
+
+
 def strip_labels(layout, cell):
     """Drop the texts and pin shapes of a child cell, so that only the top cell names nets."""
-    purposes = set(arrays.LABEL.values()) | set(arrays.PIN.values()) | {(67, 5), (67, 16)}
+    purposes = set(arrays.LABEL.values()) | set(arrays.PIN.values()) | {(67, 5), (67, 16), TRACK_NAME}
     for child in [cell.cell_index()] + list(cell.called_cells()):
         target = layout.cell(child)
         for number, datatype in purposes:
@@ -166,6 +185,7 @@ class Placed:
         self.y = y
         layout = top.layout()
         self.labels = {name: (metal, px + x, py + y) for name, (metal, px, py) in labels_of(layout, cell).items()}
+        self.tracks = [(net, px + x, py + y) for net, px, py in track_names(layout, cell)]
         self.pins = {name: (metal, (b[0] + x, b[1] + y, b[2] + x, b[3] + y))
                      for name, (metal, b) in (pins or {}).items()}
         strip_labels(layout, cell)
@@ -460,7 +480,58 @@ def build(layout):
     for net, (metal, x, y) in placed_ports.items():
         arrays.label(top, metal, net, x, y)
     missing = [net for net in PORTS if net not in placed_ports]
-    return top, missing
+    labels = inner_labels([(sw, None), (ota, "xota"), (tsw, "xtrimdac")])
+    return top, missing, labels
+
+
+def subckt_ports(path, name):
+    """Port list of a subcircuit in a SPICE file."""
+    text = open(path).read().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise ValueError(f"no subcircuit {name} in {path}")
+
+
+def instance_nets(path, parent, instance):
+    """Child port -> parent net for one instance line of the parent subcircuit, and the child's name."""
+    text = open(path).read().replace("\n+", " ")
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == parent
+        elif inside and words[0] == instance:
+            child = words[-1]
+            ports = subckt_ports(os.path.join(ROOT, "circuits", child + ".spice"), child)
+            if len(ports) != len(words) - 2:
+                raise ValueError(f"{instance} has {len(words) - 2} nets for {len(ports)} ports of {child}")
+            return dict(zip(ports, words[1:-1])), child
+    raise ValueError(f"no instance {instance} in {parent}")
+
+
+def inner_labels(placed_cells):
+    """One point on each inner net of the integrator, named as the schematic's flattened net
+    (xota_tail for the amplifier's tail), from the named tracks of the placed children.
+    placed_cells pairs each child with its schematic instance, or None for the integrator's own."""
+    schematic = os.path.join(ROOT, "circuits", NAME + ".spice")
+    ports = set(subckt_ports(schematic, NAME))
+    labels = {}
+    for placed, instance in placed_cells:
+        mapping = instance_nets(schematic, NAME, instance)[0] if instance else {}
+        for net, x, y in placed.tracks:
+            if net in mapping:
+                name = mapping[net]
+            elif instance:
+                name = f"{instance}_{net}"
+            else:
+                name = net
+            if name not in ports:
+                labels.setdefault(name, (x, y))
+    return labels
 
 
 def res_cell_label_y(layout, cell, net):
@@ -485,7 +556,7 @@ def shape_under_pin(placed, net):
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    top, missing = build(layout)
+    top, missing, labels = build(layout)
     folder = sys.argv[1] if len(sys.argv) > 1 else os.path.join(
         os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "gds")
     os.makedirs(folder, exist_ok=True)
@@ -493,6 +564,10 @@ def main():
     layout.write(path_out)
     box = top.dbbox()
     print(f"{path_out}: {box.width():.1f} x {box.height():.1f} um")
+    # met2 points of the inner nets, which layout/pex.tcl labels before it extracts
+    with open(os.path.join(folder, NAME + ".nets"), "w") as handle:
+        for net, (x, y) in sorted(labels.items()):
+            handle.write(f"{net} {x:.3f} {y:.3f}\n")
     if missing:
         print("ports without geometry yet: " + " ".join(missing))
 
