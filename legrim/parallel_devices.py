@@ -5,7 +5,6 @@ import re
 import sys
 
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_")
-MIM = re.compile(r"^sky130_fd_pr__cap_mim_m[34]_[12]$")
 JUNCTION = ("ad", "as", "pd", "ps")
 
 
@@ -49,19 +48,13 @@ def parse_mosfet(number, words):
     return words[1:5], words[5], parameters
 
 
-def shorted_mim(words):
-    return len(words) > 3 and MIM.match(words[3]) and words[1] == words[2]
-
-
 def merge(text):
     """The netlist with every set of MOSFETs that share gate, bulk, model, sizes and the pair of
     channel nets written as one instance with m = mult = the count. mult makes the kit draw the
-    mismatch of the whole set, and each net keeps the junction area and perimeter of its fingers.
-    Dummies with every terminal on one net carry no current and no charge, so they are left out."""
+    mismatch of the whole set, and each net keeps the junction area and perimeter of its fingers."""
     out = []
     groups = {}
     inside = False
-    dropped = 0
     for number, line in logical_lines(text):
         words = line.split()
         if words and words[0].lower() == ".subckt":
@@ -70,15 +63,9 @@ def merge(text):
             inside = False
         device = parse_mosfet(number, words) if inside and words and words[0][0] in "xX" else None
         if device is None:
-            if inside and words and words[0][0] in "xX" and shorted_mim(words):
-                dropped += 1
-            else:
-                out.append(line)
+            out.append(line)
             continue
         (drain, gate, source, bulk), model, parameters = device
-        if len({drain, gate, source, bulk}) == 1:
-            dropped += 1
-            continue
         sizes = tuple(sorted((name, value) for name, value in parameters.items() if name not in JUNCTION))
         key = (model, gate, bulk, tuple(sorted((drain, source))), sizes)
         if key not in groups:
@@ -95,7 +82,7 @@ def merge(text):
     if not groups:
         raise NetlistError("no kit MOSFET in the netlist")
 
-    lines = [f"* {dropped} dummies with every terminal on one net left out"] if dropped else []
+    lines = []
     for entry in out:
         if not isinstance(entry, tuple):
             lines.append(entry)

@@ -52,8 +52,8 @@ def test_different_sizes_or_gates_stay_apart():
 
 def test_shorted_dummy_shares_its_junctions():
     text = HEAD + (
-        f"X0 a a a vss {NFET} ad=0.29 pd=2.58 as=1.0 ps=6.0 w=1 l=0.5\n"
-        f"X1 a a a vss {NFET} ad=0.29 pd=2.58 as=0.0 ps=0.0 w=1 l=0.5\n"
+        f"X0 vss vss vss vss {NFET} ad=0.29 pd=2.58 as=1.0 ps=6.0 w=1 l=0.5\n"
+        f"X1 vss vss vss vss {NFET} ad=0.29 pd=2.58 as=0.0 ps=0.0 w=1 l=0.5\n"
         ".ends\n")
     _, values = instances(merge(text))["X0"]
     # 1.58 um2 over 2 fingers and 2 terminals
@@ -94,15 +94,3 @@ def test_unfinished_or_empty_netlist_fails():
 def test_missing_input_fails(tmp_path):
     assert main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
-
-
-def test_dummies_on_one_net_are_left_out():
-    text = HEAD + (
-        f"X0 vss vss vss vss {NFET} ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5\n"
-        "X1 vss vss sky130_fd_pr__cap_mim_m3_1 l=4.33 w=4.33\n"
-        "X2 a vss sky130_fd_pr__cap_mim_m3_1 l=4.33 w=4.33\n"
-        f"X3 a a a vss {NFET} ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5\n"
-        ".ends\n")
-    merged = merge(text)
-    assert sorted(instances(merged)) == ["X2", "X3"]
-    assert merged.startswith("* 2 dummies")
