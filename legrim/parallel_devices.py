@@ -51,9 +51,11 @@ def parse_mosfet(number, words):
 def merge(text):
     """The netlist with every set of MOSFETs that share gate, bulk, model, sizes and the pair of
     channel nets written as one instance with m = mult = the count. mult makes the kit draw the
-    mismatch of the whole set, and each net keeps the junction area and perimeter of its fingers."""
+    mismatch of the whole set, and each net keeps the junction area and perimeter of its fingers.
+    Capacitors are renamed in the order of their nets, because Magic's order changes from run to run."""
     out = []
     groups = {}
+    capacitors = []
     inside = False
     for number, line in logical_lines(text):
         words = line.split()
@@ -61,6 +63,13 @@ def merge(text):
             inside = True
         elif words and words[0].lower() == ".ends":
             inside = False
+            out += [f"C{k} {' '.join(key)}" for k, key in enumerate(sorted(capacitors))]
+            capacitors = []
+        elif inside and words and words[0][0] in "cC":
+            if len(words) < 4:
+                raise NetlistError(f"line {number}: capacitor without two nets and a value")
+            capacitors.append(tuple(sorted(words[1:3])) + tuple(words[3:]))
+            continue
         device = parse_mosfet(number, words) if inside and words and words[0][0] in "xX" else None
         if device is None:
             out.append(line)

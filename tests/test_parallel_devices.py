@@ -94,3 +94,11 @@ def test_unfinished_or_empty_netlist_fails():
 def test_missing_input_fails(tmp_path):
     assert main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_capacitors_come_in_the_order_of_their_nets():
+    text = HEAD + f"C0 c a 1f\nX0 a b c vss {NFET} ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15\nC1 b a 2f\n.ends\n"
+    lines = merge(text).splitlines()
+    assert lines[-3:] == ["C0 a b 2f", "C1 a c 1f", ".ends"]
+    with pytest.raises(NetlistError):
+        merge(HEAD + "C0 a b\n.ends\n")
