@@ -198,3 +198,92 @@ Trim step low at fast_hot
    The drawn DAC's step read 5.95 mV of drift a code at fast_hot (7% under 6.4 mV) and 6.27 mV at slow_cold, against 6.22 mV on the schematic at fast_hot (``signoff sim signoff/legrim.toml trim_cal_sweep --corner fast_hot`` and the same bench on a copy of the configuration with the schematic integrator). Two causes add. The kit's MIM model widens each side by a corner-dependent dw (0.055 µm at cap low, 0.245 µm at cap high), which moves a 4.33 µm unit by 3% against the 15.65 µm units of Cs1 and Ci1. The extraction puts about 65 fF of differential wiring on each bridge node (25 fF to vss and 14 fF from xp to xn), about 5% of the 1.28 pF that the bridge faces. The code 0 read, in the first slot after power-up, also carried about 0.1 mV of drift from the start-up, which the ±1 slopes take directly. The sweep now reads the largest codes first and code 0 last. The bridge must grow by the parasitic's share, so that its weight against the 31 units and the wiring is one in 32 again.
 
    Reading code 0 last changed nothing (12.5% at fast_hot), so the start-up was not the cause of the ±1 slopes' spread. The spread comes from the sign net of side n, which the extraction couples to side p's bridge node by 2.3 fF, so every negative code carries a constant of about 0.35 mV of drift. The bridge units are now 4.44 µm squares against the 4.33 µm units, which brings the fast_hot figure to 8.2% and the slow_cold figure to 5.6% with the coupling still in place (same bench at each corner, legrim_int1 SIGNOFF PASS on the redrawn array). At the five crossings the worst departure is 8.1% (Crossings, section Results).
+
+Extraction slower than the schematic
+   Every bench that holds legrim_int1 simulated signoff's Magic extraction, in which each drawn finger is its own instance: 444 transistor and 164 MIM instances against 175 and 102 in the schematic. The first 60 cycles of the bitstream deck at tt and x = 0.5 took 2.4 times the schematic's analysis time per time point, with the same time points, because a BSIM4 instance costs the same whatever its width.
+
+   The project now extracts the cell itself. ``make layout`` runs ``layout/pex.tcl`` in Magic with the kit's rcfile, which flattens the drawn cell, orders the ports as the schematic's subckt line and extracts capacitance only, and then ``legrim/parallel_devices.py``, which merges parallel MOSFET fingers into one instance. Fingers merge when model, w, l, gate, bulk and the pair of channel nets agree, and each net keeps the junction area and perimeter of its own fingers. The layout scripts name every met2 track of a device row, and Magic labels those points with the schematic's flattened net names (xota_tail), so benches and the headroom and tail probes find the same nets as on signoff's extraction. Before merging, the netlist equals signoff's in every device and every capacitance. After merging it holds 180 transistor instances (38 with m, and 4 of them dummies on a supply) and the same 164 MIM units and 1,554 wiring capacitors. signoff simulates it under the cell's ``extracted`` key in ``signoff/legrim.toml`` and ``signoff/legrim_int1.toml``, after matching it to the schematic.
+
+   Magic's own merge (``ext2spice merge conservative`` or ``aggressive``) was not used. Both keep the first finger's ad, as, pd and ps and multiply them, which put 284 µm² of junction on the OTA tail against 107 µm² drawn, and aggressive also folded a w = 4 µm dummy into a w = 1 µm device with M = 18. Both write M alone, which the kit ignores for mismatch. The kit draws a MOSFET's threshold mismatch with a sigma of sw_mm_vth0 / sqrt(w l mult) and a MIM unit's area mismatch with sw_mm_cmim / sqrt(wc lc mult), where mult is a parameter of the kit's subcircuit and ngspice's instance multiplier m only copies one draw. The merged instances therefore carry both, m = mult = the count. A scratch deck of diode-connected fingers and 4.33 µm MIM units, run with ``signoff sim ... --corner tt --samples 40``, gave the spreads below (per finger or unit).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - One finger
+        - N separate
+        - m = N
+        - m = mult = N
+        - One finger / sqrt(N)
+      * - nfet_01v8 w = 1 l = 0.15 at 0.7 V, N = 4 (µA)
+        - 1.01
+        - 0.523
+        - 1.00
+        - 0.445
+        - 0.505
+      * - pfet_01v8_lvt w = 4 l = 0.5 at 0.6 V, N = 10 (µA)
+        - 0.567
+        - 0.155
+        - 0.523
+        - 0.161
+        - 0.179
+      * - cap_mim_m3_1 4.33 µm, N = 4 (fF)
+        - 0.0494
+        - 0.0222
+        - 0.0501
+        - 0.0204
+        - 0.0247
+
+   With 40 samples a sigma is known to about 11%. The MIM units are not merged, since the schematic draws them as units too.
+
+   Dummies with every terminal on one net carry no current or charge and were left out at first. ota1_ac's frozen network at tt and xcm = 0.85 then found a false operating point with no loop gain (commit 2762e38, ``signoff sim signoff/legrim.toml ota1_ac --corner tt``), so they stay. The same bench on either extraction finds the right one at every corner.
+
+   The runs below compare the schematic (a copy of ``signoff/legrim.toml`` with no layout key), signoff's extraction (the configuration of commit d9e761a) and the merged extraction (commit 734174d). The 60-cycle runs use a copy of ``benches/bitstream.sp`` stopped after 60 cycles, with ``rusage all`` after its transient and no post, through copies of the configuration that differ only in legrim_int1 (``signoff sim ... --corner tt --at xin=0.5 --samples 0 -j 1``). Each pair of runs was made side by side on the shared machine, so a ratio is taken within a pair. The other benches ran with ``signoff sim signoff/legrim.toml BENCH --corner tt`` and the trim bench with ``--samples 0``, its CPU time read with ``/usr/bin/time``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run at tt
+        - Schematic
+        - Signoff's extraction
+        - Merged extraction
+      * - 60 cycles, pair 1: analysis time (s), time points
+        - 45.7, 14,222
+        - 109.6, 14,347
+        -
+      * - 60 cycles, pair 2: analysis time (s), time points
+        - 51.0, 14,222
+        -
+        - 57.0, 14,311
+      * - 60 cycles, pair 3: analysis time (s), time points
+        -
+        - 112.0, 14,347
+        - 58.3, 14,311
+      * - Time per time point against the schematic
+        - 1
+        - 2.38
+        - 1.11 (pair 2), 1.24 (pairs 1 and 3)
+      * - ota1_ac dc_gain_db, phase_margin_deg
+        -
+        - 80.056, 68.295
+        - 80.056, 68.295
+      * - ota1_ac headroom_min_v (loadp and loadm), tail, inp
+        -
+        - 0.0989, 0.1877, 0.1978
+        - 0.0989, 0.1877, 0.1978
+      * - int1_step dynamic_error_180ns, step_error_180ns
+        -
+        - 4.1668e-07, 8.6419e-05
+        - 4.1668e-07, 8.6378e-05
+      * - trim without mismatch: offset_untrimmed_mv, offset_trimmed_mv
+        -
+        - 0.0609, 0.1073
+        - 0.0609, 0.1073
+      * - trim: code, reads, cycles, CPU (s)
+        -
+        - 0, 10, 474, 862
+        - 0, 10, 474, 475
+
+   The trim run on signoff's extraction ran beside one on the merged netlist of commit 2762e38, which took 521 s. The residuals at -40 and 85 °C agree within 1 µV.
+
+   The 60-cycle bitstreams of the two extractions agree bit for bit but for one pair of neighbouring decisions in the last three cycles, the comparator's scatter at the default solver settings. ota1_ac agrees within one unit of the last printed digit at tt, slow_cold, slow_hot, fast_hot and the slow_cold input common-mode cases (``signoff sim signoff/legrim.toml ota1_ac``), and the Ahuja fault applied to a copy of the project and built with ``make layout`` gives -90.7° at tt, -88.5° at slow_cold and -90.6° at fast_hot on the merged extraction (``signoff sim signoff/legrim_int1.toml ota1_ac --corner tt,slow_cold,fast_hot`` in a copy of commit 734174d).
