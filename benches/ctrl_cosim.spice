@@ -2,6 +2,11 @@
 * host inputs idle: no calibration start, no trim load, trim code 0
 * por_n rises when the supply passes 80% of its final value
 
+* ngspice lowers trtol from its default of 7 to 1 in any circuit that holds an XSPICE device,
+* which took the modulator to 2.5 times the time points; xtrtol keeps the default, so the
+* deck runs as it does on its own sources. A deck that sets trtol above 1 must set xtrtol to the same.
+.option xtrtol=7
+
 vhost_idle host_idle 0 0
 aclock_bridge [clk] [host_clk] clock_bridge
 .model clock_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
