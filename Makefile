@@ -74,7 +74,7 @@ spectrum: setup layout
 # each run keeps its own folder under build/crossings for the table
 CROSSING_BENCHES := ota1_ac ota2_ac comparator_tran clkgen_tran startup int1_step trim_cal_sweep
 CROSSING_CORNERS := slow_cold fast_hot_low_supply fast_cold_high_supply slow_low_passives fast_high_passives
-crossings: setup layout
+crossings: setup layout cosim
 	@echo "crossings: $(CROSSING_BENCHES) at $(CROSSING_CORNERS), one run each, four at a time;"
 	@echo "logs in build/crossings/<bench>.<corner>.log"
 	@mkdir -p build/crossings

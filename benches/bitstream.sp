@@ -4,7 +4,6 @@ legrim bitstream mean, 32 settling and 256 measured cycles at a dc input
 .include circuits/legrim_int2.spice
 
 .param period=390.625n
-.param reset_cycles=8
 .param xcm=0.8
 .param xfs=0.8
 
@@ -35,25 +34,8 @@ ribias supply ibias 5meg
 vclk clksrc 0 pulse(0 {vdd} {period/4} 1n 1n {period/2-1n} {period})
 rclk clksrc clk 50
 
-* control pins, driven as legrim_ctrl drives them after power-up
-vrst rstsrc 0 pwl(0 0 10n {vdd} {reset_cycles*period} {vdd} {reset_cycles*period+2n} 0)
-rrst rstsrc rst 100
-vcal cal_source 0 0
-rcal cal_source cal 100
-ven ensrc 0 pwl(0 0 10n {vdd})
-ren ensrc en 100
-vtrim0 trim0_source 0 0
-rtrim0 trim0_source trim0 100
-vtrim1 trim1_source 0 0
-rtrim1 trim1_source trim1 100
-vtrim2 trim2_source 0 0
-rtrim2 trim2_source trim2 100
-vtrim3 trim3_source 0 0
-rtrim3 trim3_source trim3 100
-vtrim4 trim4_source 0 0
-rtrim4 trim4_source trim4 100
-vtrim5 trim5_source 0 0
-rtrim5 trim5_source trim5 100
+* control pins from legrim_ctrl, whose power-up reset releases rst at the rising clock edge 35 cycles into the run
+.include benches/ctrl_cosim.spice
 
 * atest pins see the tester's probe capacitance
 catestp atestp 0 10p
@@ -69,7 +51,7 @@ xdut inp inn vrefp vrefn clk ibias rst cal en trim0 trim1 trim2 trim3 trim4 trim
 option klu
 save v(dout) v(clk) v(rst)
 * the reset cycles, then 32 + 256 host samples, one at each falling clock edge
-let tstop = (8 + 288)*390.625e-9 + 390.625e-9/2
+let tstop = (35 + 288)*390.625e-9 + 390.625e-9/2
 tran 8n $&tstop 0 8n uic
 wrdata bitstream.txt v(clk) v(dout) v(rst)
 .endc

@@ -11,12 +11,11 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.5
 csupply vdd 0 1n
 
-* clock and enable follow the ramp, the clock runs from the start
+* clock follows the ramp and runs from the start
 * one rising clock edge comes exactly at the end of the ramp
 vclock unit 0 pulse(0 1 {ramp - 2*period} 1n 1n {period/2 - 1n} {period})
 bclock clock_source 0 v = v(unit)*v(supply)
 rclock clock_source clk 50
-ren supply en 1k
 
 * inputs at x = 0
 vinp source_p 0 0.8
@@ -36,23 +35,8 @@ crefn vrefn 0 100p
 ibias supply ibias 10u
 ribias supply ibias 5meg
 
-* control pins low, trim code 0
-vrst rst_source 0 0
-rrst rst_source rst 100
-vcal cal_source 0 0
-rcal cal_source cal 100
-vtrim0 trim0_source 0 0
-rtrim0 trim0_source trim0 100
-vtrim1 trim1_source 0 0
-rtrim1 trim1_source trim1 100
-vtrim2 trim2_source 0 0
-rtrim2 trim2_source trim2 100
-vtrim3 trim3_source 0 0
-rtrim3 trim3_source trim3 100
-vtrim4 trim4_source 0 0
-rtrim4 trim4_source trim4 100
-vtrim5 trim5_source 0 0
-rtrim5 trim5_source trim5 100
+* legrim_ctrl holds rst until the rising clock edge 33 cycles after the ramp
+.include benches/ctrl_cosim.spice
 
 * tester probe on the atest pins, host input on dout
 catestp atestp 0 10p
