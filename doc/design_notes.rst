@@ -144,8 +144,185 @@ Sign-off run time
 Bitstream runs past their time-out
    With legrim_ctrl driving rst, a bitstream run is 326 cycles, and with the machine loaded one took 29 minutes and eight others were still running at the bench's 30-minute time-out in the CI run at commit bbe0471, which was stopped there (about 5 s a cycle against 3 s in the run at commit 9592a0d). The time-out is a guard against a hung run, not a limit on the run's length, so it was raised to 60 minutes. A 326-cycle run with legrim_ctrl was also still going after 20 CPU-minutes with the machine otherwise quiet, against about 11 for the 296-cycle run before, so the bitstream deck went back to its own control sources while the slowdown is found.
 
+Co-simulation time points
+   With legrim_ctrl in place of the bitstream deck's own control sources, 60 cycles at tt took 38,221 time points and 258 s against 14,347 and 106 s. The extra points followed every clock edge, with steps down to 0.2 ps, which looked like the clock's adc_bridge hunting its threshold crossing. The bridge was not the cause. The deck on its own sources with one adc_bridge on clk, whose output drove nothing, took 39,495 time points, and a small RC deck took 44% more time points with a single XSPICE inverter that never switched. ngspice lowers trtol from its default of 7 to 1 in every circuit that holds an XSPICE device (the log says "Reducing trtol to 1 for xspice 'A' devices"), which tightens the truncation-error control of the whole circuit. Its variable xtrtol sets the value used instead, and ``benches/ctrl_cosim.spice`` now sets xtrtol = 7, so a deck runs at the same trtol with legrim_ctrl as with its own sources. A deck that sets trtol above 1 must set xtrtol to the same value, while trtol = 1 is kept as it is.
+
+   The clock stays on the adc_bridge from the macro's clk pin, so the logic and the clock generator see the same edge, and rst falls 1.27 ns after clk rises through mid supply. The 60-cycle pair at tt, x = 0.5, run side by side as scratch copies of the bitstream deck cut to 60 cycles with ``rusage all`` (``signoff sim`` of a copy of ``signoff/legrim.toml`` naming them, at commit b14dd66 with the deck of commit b4bf719), read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Control pins
+        - Transient timepoints
+        - Total analysis time (s)
+      * - the deck's own sources (commit d9e761a)
+        - 14,347
+        - 112.7
+      * - legrim_ctrl, xtrtol = 7
+        - 13,756
+        - 103.0
+      * - legrim_ctrl, trtol lowered to 1 by ngspice
+        - 38,221
+        - 257.5
+
+   The last row ran beside the first at another time, which read 106.5 s then. The whole bitstream run at tt, x = 0.5 then took 77,192 time points and 588 s for 323 cycles with legrim_ctrl against 71,327 and 557 s for 296 cycles on the deck's own sources, with the same mean error of 0.0078 and no reset cycle in the window.
+
 Reset release after power-up under mismatch
    With legrim_ctrl in the startup deck, rst is released 34 cycles after por_n. Without mismatch both amplifiers' common modes settled in 6 cycles at fast_hot and 7 at slow_cold, but in 8 of 12 mismatch samples the release kicked the first integrator's output common mode past 30 mV, and settle_cycles read 33 to 41 (``signoff sim signoff/legrim.toml startup --corner fast_hot,slow_cold --samples 6`` with the deck of commit bbe0471). The deck went back to its own sources, and the kick is on the pending list.
+
+   With legrim_ctrl back in the deck at trtol = 7 (commit b4bf719), rst falls 33 cycles after the end of the ramp. Every sample met both 30 mV rows at cycle 40, but 8 of 12 samples read more than 32 settle_cycles (``signoff sim signoff/legrim.toml startup --corner fast_hot,slow_cold --samples 6``, and ``--samples 0`` for the rows without mismatch). The last column gives the last sample over 30 mV and its quantity, which was the first integrator's output common mode in every case but one.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - settle_cycles
+        - out1_error_p1_mv
+        - out1_error_p2_mv
+        - out2_error_p1_mv
+        - out2_error_p2_mv
+        - Last sample over 30 mV
+      * - fast_hot
+        - 6
+        - 17.83
+        - 0.87
+        - 15.20
+        - 6.46
+        - cycle 5, out1
+      * - fast_hot sample 1
+        - 34
+        - 9.27
+        - 9.50
+        - 5.79
+        - 15.31
+        - cycle 33 phase 2, out1 in reset, 33.4 mV
+      * - fast_hot sample 2
+        - 8
+        - 16.95
+        - 1.91
+        - 13.76
+        - 6.85
+        - cycle 7, out1
+      * - fast_hot sample 3
+        - 38
+        - 26.26
+        - 11.01
+        - 22.67
+        - 2.31
+        - cycle 37 phase 1, out1 after the release, 30.2 mV
+      * - fast_hot sample 4
+        - 39
+        - 28.77
+        - 17.14
+        - 24.00
+        - 3.47
+        - cycle 38 phase 1, out1 after the release, 30.2 mV
+      * - fast_hot sample 5
+        - 10
+        - 19.05
+        - 0.87
+        - 15.90
+        - 4.58
+        - cycle 9, out2
+      * - fast_hot sample 6
+        - 9
+        - 7.71
+        - 11.07
+        - 8.04
+        - 13.18
+        - cycle 8, out1
+      * - slow_cold
+        - 11
+        - 6.68
+        - 6.35
+        - 4.70
+        - 2.35
+        - cycle 10, out1
+      * - slow_cold sample 1
+        - 29
+        - 1.62
+        - 3.17
+        - 5.89
+        - 7.91
+        - cycle 28 phase 1, out1 in reset, 39.0 mV
+      * - slow_cold sample 2
+        - 35
+        - 7.60
+        - 9.17
+        - 4.04
+        - 1.21
+        - cycle 34 phase 1, out1 after the release, 32.0 mV
+      * - slow_cold sample 3
+        - 36
+        - 18.01
+        - 17.10
+        - 12.88
+        - 10.09
+        - cycle 35 phase 2, out1 after the release, 31.9 mV
+      * - slow_cold sample 4
+        - 36
+        - 22.00
+        - 21.65
+        - 13.89
+        - 11.23
+        - cycle 35 phase 2, out1 after the release, 31.3 mV
+      * - slow_cold sample 5
+        - 34
+        - 7.98
+        - 7.30
+        - 6.02
+        - 3.63
+        - cycle 33 phase 2, out1 in reset, 44.1 mV
+      * - slow_cold sample 6
+        - 34
+        - 3.25
+        - 4.70
+        - 3.26
+        - 5.25
+        - cycle 33 phase 1, out1 in reset, 35.4 mV
+
+   Two effects add up. While rst is high both OTA1 gates sit on vcmx, so the amplifier runs open loop on its own input offset, and in the last four reset cycles the output common mode sat 43 to 73 mV from vcmr in five samples at slow_cold and 33 mV in fast_hot sample 1. At the release it stepped down by 3 to 52 mV at fast_hot and 13 to 112 mV at slow_cold, against about 3 mV without mismatch, and in five samples it landed past -30 mV for one to five cycles. A scratch copy of the deck with the nodes below saved (fast_hot and slow_cold, samples 1 to 3, which repeated the figures of the table) shows the step. Values are at the end of phase 1 of cycle 33 (in reset) and cycle 34 (after the release).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - slow_cold sample 3, in reset
+        - after the release
+        - fast_hot sample 3, in reset
+        - after the release
+      * - OTA1 stage-1 outputs, differential
+        - 660 mV
+        - 27 mV
+        - 390 mV
+        - 9 mV
+      * - OTA1 outputs, differential
+        - -341 mV
+        - -369 mV
+        - -37 mV
+        - -49 mV
+      * - OTA1 output common mode against vcmr
+        - 54 mV
+        - -53 mV
+        - 0 mV
+        - -47 mV
+      * - summing-node common mode against vcmx
+        - 0 mV
+        - -94 mV
+        - 0 mV
+        - -51 mV
+      * - cmfb2
+        - 832 mV
+        - 765 mV
+        - 712 mV
+        - 685 mV
+      * - OTA1 tail
+        - 318 mV
+        - 240 mV
+        - 292 mV
+        - 253 mV
+
+   In reset the offset unbalances stage 1 by 0.4 to 0.66 V in these samples, so the second-stage drivers carry unequal currents into the reset switch between the outputs, which still leaves them up to 0.34 V apart at slow_cold, and the output CMFB holds the common mode in that state. At the release the loop closes through Ci1, stage 1 comes back to balance within a phase, cmfb2 moves by 27 and 67 mV, and the output common mode falls by 47 and 108 mV. The summing nodes have no DC path after the release, so Ci1 carries the fall onto them (-51 and -94 mV), which takes 39 and 78 mV off the tail, the same coupling as in the start-up limit cycle at fast_hot above. The common modes then recover over several cycles. The step grows with the imbalance in reset: slow_cold sample 1, with 224 mV of stage-1 imbalance, stepped by 13 mV. The circuits are not changed, and the kick is on the pending list.
 
 Layout of the first integrator
 ------------------------------

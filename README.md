@@ -46,7 +46,9 @@ The offset is measured in cal with the inputs shorted. cal puts both Cs1 bottom 
 
 The trim bench (`benches/trim.sp`, driven by `legrim/trim_bench.py`) drives the first integrator's pins directly. One transient at 27 °C holds the whole search, one read in each 45-cycle slot (8 reset cycles, release, one cycle, a 2-cycle freeze, 32 cycles and a 2-cycle freeze, with atest read 0.65 µs into each freeze), and the code is changed between reads through ngspice's pipe mode. One transient at each of -40 and 85 °C reads the found code twice, with the supply stepped from 1.62 to 1.98 V between the reads. The 25-cycle freeze is the tester's and belongs to legrim_ctrl.
 
-The control logic legrim_ctrl (`rtl/legrim_ctrl.sv`, 26 flip-flops) synchronises the power-on reset, holds rst for 34 cycles after por_n rises, keeps the trim register and runs the calibration sequence on a rising edge of cal_start: cal with 8 reset cycles, release, one cycle, a 25-cycle freeze with frozen high, 32 cycles, a second 25-cycle freeze, then cal low and the power-up reset again. Each freeze ends by itself, so a tester only watches frozen. `benches/ctrl_cosim.spice` runs legrim_ctrl, compiled by Icarus, inside ngspice through d_cosim, with por_n released by the bench's supply ramp. The bitstream and startup benches still drive the pins from their own sources, because with legrim_ctrl a bitstream run was about twice as slow and its reset release disturbs the start-up figure under mismatch; both are on the pending list. Its own testbench, reset test and the stock OpenROAD flow (sky130hd) are ctrl_bench, ctrl_reset and ctrl_flow.
+The control logic legrim_ctrl (`rtl/legrim_ctrl.sv`, 26 flip-flops) synchronises the power-on reset, holds rst for 34 cycles after por_n rises, keeps the trim register and runs the calibration sequence on a rising edge of cal_start: cal with 8 reset cycles, release, one cycle, a 25-cycle freeze with frozen high, 32 cycles, a second 25-cycle freeze, then cal low and the power-up reset again. Each freeze ends by itself, so a tester only watches frozen. Its own testbench, reset test and the stock OpenROAD flow (sky130hd) are ctrl_bench, ctrl_reset and ctrl_flow.
+
+`benches/ctrl_cosim.spice` runs legrim_ctrl, compiled by Icarus (`make cosim`), inside ngspice through d_cosim, and the bitstream and startup benches include it, so rst, cal, en and trim come from legrim_ctrl in them as they do on the chip. The logic is clocked from the macro's own clk pin through an adc_bridge at mid supply, so it sees the same edge as the clock generator, and its outputs reach the pins about 1.3 ns after clk rises through mid supply. por_n is released when the bench's supply ramp passes 80% of vdd, and rst falls on the 34th rising clock edge after that, 35 cycles into a bitstream run and 33 cycles after the end of the start-up bench's ramp. ngspice lowers trtol from its default of 7 to 1 in any circuit that holds an XSPICE device, which took a co-simulated bitstream run to 2.5 times the time points, so the include sets xtrtol = 7 and a deck runs at the same solver settings with legrim_ctrl as without it. Under mismatch the first integrator's output common mode sits up to 73 mV from vcmr while rst holds the first amplifier open loop, and it steps by up to 112 mV at the release, so the start-up bench's samples settle after 34 to 39 cycles in 8 of 12 samples. This is on the pending list, with its cause in the design notes.
 
 The behavioural model (`model/legrim_modulator.sv`, real-number SystemVerilog for Icarus) updates each integrator once a phase with its finite gain, two-pole settling after slewing, offsets, kT/C and the amplifier's noise from a seeded generator, and the trim step. `legrim/model.py` fits it at each corner from the product's own benches (ota1_ac, ota2_ac, noise and a step deck, `benches/slew_step.sp`), in the same run that uses it. model_sndr runs it with a -6 dBFS tone at bin 25 of 65,536 cycles (977 Hz) and measures the SNDR with `legrim/sndr.py`, and the bitstream bench's post script runs it at the transistor run's input, reset and window and prints model_difference. The same trim search drives the model, with the sign taken from its bitstream mean.
 
