@@ -165,7 +165,7 @@ Co-simulation time points
         - 38,221
         - 257.5
 
-   The last row ran beside the first at another time, which read 106.5 s then. The whole bitstream run at tt, x = 0.5 then took 77,192 time points and 588 s for 323 cycles with legrim_ctrl against 71,327 and 557 s for 296 cycles on the deck's own sources, with the same mean error of 0.0078 and no reset cycle in the window. With trtol lowered to 1 by ngspice, the run with legrim_ctrl read a mean error of 0 in 214,686 time points and 1,353 s. The one bit in 256 between them comes from comparator decisions in the loop, which the default trtol resolves less well with or without legrim_ctrl, and which are left to the loop decks' solver settings.
+   The last row ran beside the first at another time, which read 106.5 s then. The whole bitstream run at tt, x = 0.5 (the same copies at full length, whose figures ``signoff sim signoff/legrim.toml bitstream --corner tt --at xin=0.5`` repeated at commit b4bf719) then took 77,192 time points and 588 s for 323 cycles with legrim_ctrl against 71,327 and 557 s for 296 cycles on the deck's own sources, with the same mean error of 0.0078 and no reset cycle in the window. With trtol lowered to 1 by ngspice, the run with legrim_ctrl read a mean error of 0 in 214,686 time points and 1,353 s. The one bit in 256 between them comes from comparator decisions in the loop, which the default trtol resolves less well with or without legrim_ctrl, and which are left to the loop decks' solver settings.
 
 Reset release after power-up under mismatch
    With legrim_ctrl in the startup deck, rst is released 34 cycles after por_n. Without mismatch both amplifiers' common modes settled in 6 cycles at fast_hot and 7 at slow_cold, but in 8 of 12 mismatch samples the release kicked the first integrator's output common mode past 30 mV, and settle_cycles read 33 to 41 (``signoff sim signoff/legrim.toml startup --corner fast_hot,slow_cold --samples 6`` with the deck of commit bbe0471). The deck went back to its own sources, and the kick is on the pending list.
