@@ -67,10 +67,11 @@ xdut inp inn vrefp vrefn clk ibias rst cal en trim0 trim1 trim2 trim3 trim4 trim
 .control
 * klu and an 8 ns largest step are each about a fifth faster here; no noise analysis runs in this deck
 option klu
-save v(dout) v(clk) v(rst)
+save v(clk) v(dout) v(rst) v(xdut.strobe) v(xdut.o1p) v(xdut.o1m) v(xdut.o2p) v(xdut.o2m)
 * the reset cycles, then 32 + 256 host samples, one at each falling clock edge
 let tstop = (8 + 288)*390.625e-9 + 390.625e-9/2
 tran 8n $&tstop 0 8n uic
-wrdata bitstream.txt v(clk) v(dout) v(rst)
+* the post script reads these columns in this order
+wrdata bitstream.txt v(clk) v(dout) v(rst) v(xdut.strobe) v(xdut.o1p) v(xdut.o1m) v(xdut.o2p) v(xdut.o2m)
 .endc
 .end

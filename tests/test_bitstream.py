@@ -7,38 +7,53 @@ PERIOD = 390.625e-9
 VDD = 1.8
 
 
-def waveform(bits, late_change=False, reset_cycles=8):
-    """Clock, dout and rst as ngspice would write them: dout settles after the rising edge."""
-    time, clock, dout, reset = [], [], [], []
+def waveform(bits, late_change=False, reset_cycles=8, inputs=None, first=None):
+    """Every saved vector as ngspice would write them, in the order of bitstream.VECTORS.
+
+    o2 holds inputs[k] through phase 1 of cycle k and moves to the next value in phase 2, the strobe
+    rises 2 ns into phase 1 and dout settles after it. Without inputs o2 agrees with every decision.
+    """
     bits = [0] * reset_cycles + list(bits)
+    if inputs is None:
+        inputs = [0.2 * (2 * bit - 1) for bit in bits]
+    else:
+        inputs = [0.0] * reset_cycles + list(inputs)
+    if first is None:
+        first = [0.1] * len(bits)
+    else:
+        first = [0.0] * reset_cycles + list(first)
+    inputs = inputs + inputs[-1:]
+    first = first + first[-1:]
+    rows = []
     for cycle, bit in enumerate(bits):
         start = cycle * PERIOD
         level = VDD * bit
-        previous = dout[-1] if dout else 0.0
-        points = [
-            (start, 0.0, previous),
-            (start + 1e-9, VDD, previous),
-            (start + 5e-9, VDD, level),
-            (start + PERIOD / 2, VDD, level),
-            (start + PERIOD / 2 + 1e-9, 0.0, level),
-            (start + PERIOD - 2e-9, 0.0, level),
-        ]
-        if late_change:
-            # a decision that moves dout late in the low phase only
-            points[-1] = (start + PERIOD - 2e-9, 0.0, VDD * (1 - bit))
+        previous = rows[-1][2] if rows else 0.0
+        late = VDD * (1 - bit) if late_change else level
         level_reset = VDD if cycle < reset_cycles else 0.0
-        for t, c, d in points:
-            time.append(t)
-            clock.append(c)
-            dout.append(d)
-            reset.append(level_reset)
-    return np.array(time), np.array(clock), np.array(dout), np.array(reset)
+        now, after = inputs[cycle], inputs[cycle + 1]
+        held, next_first = first[cycle], first[cycle + 1]
+        # time, clock, strobe, dout, o1, o2
+        points = [
+            (start, 0.0, 0.0, previous, held, now),
+            (start + 1e-9, VDD, 0.0, previous, held, now),
+            (start + 2e-9, VDD, 0.0, previous, held, now),
+            (start + 3e-9, VDD, VDD, previous, held, now),
+            (start + 5e-9, VDD, VDD, level, held, now),
+            (start + PERIOD / 2, VDD, VDD, level, held, now),
+            (start + PERIOD / 2 + 1e-9, 0.0, 0.0, level, held, now),
+            (start + PERIOD - 2e-9, 0.0, 0.0, late, next_first, after),
+        ]
+        for t, clock, strobe, dout, o1, o2 in points:
+            rows.append((t, clock, dout, level_reset, strobe, 0.9 + o1 / 2, 0.9 - o1 / 2, 0.9 + o2 / 2, 0.9 - o2 / 2))
+    columns = np.array(rows).T
+    return columns[0], dict(zip(bitstream.VECTORS, columns[1:]))
 
 
-def write(path, time, *vectors):
+def write(path, time, vectors):
     columns = []
-    for vector in vectors:
-        columns += [time, vector]
+    for name in bitstream.VECTORS:
+        columns += [time, vectors[name]]
     np.savetxt(path, np.column_stack(columns))
 
 
@@ -86,8 +101,8 @@ def test_missing_and_garbled_files_fail(tmp_path):
     (tmp_path / "bitstream.txt").write_text("0 0 0 x\n1 1 1 1\n")
     with pytest.raises(bitstream.BitstreamError):
         bitstream.measure(tmp_path / "bitstream.txt", 0.0, VDD)
-    time, clock, _, _ = waveform([1] * 300)
-    write(tmp_path / "bitstream.txt", time, clock)
+    time, vectors = waveform([1] * 300)
+    np.savetxt(tmp_path / "bitstream.txt", np.column_stack([time, vectors["clk"], time, vectors["dout"]]))
     with pytest.raises(bitstream.BitstreamError):
         bitstream.measure(tmp_path / "bitstream.txt", 0.0, VDD)
 
@@ -108,20 +123,121 @@ def test_window_counted_from_reset_release(tmp_path):
 
 
 def test_reset_never_released_or_never_asserted_fails(tmp_path):
-    time, clock, dout, reset = waveform([1] * 300)
-    write(tmp_path / "bitstream.txt", time, clock, dout, np.full_like(reset, VDD))
+    time, vectors = waveform([1] * 300)
+    write(tmp_path / "bitstream.txt", time, dict(vectors, rst=np.full_like(time, VDD)))
     with pytest.raises(bitstream.BitstreamError):
         bitstream.measure(tmp_path / "bitstream.txt", 0.0, VDD)
-    write(tmp_path / "bitstream.txt", time, clock, dout, np.zeros_like(reset))
+    write(tmp_path / "bitstream.txt", time, dict(vectors, rst=np.zeros_like(time)))
     with pytest.raises(bitstream.BitstreamError):
         bitstream.measure(tmp_path / "bitstream.txt", 0.0, VDD)
 
 
 def test_reset_inside_window_counted(tmp_path):
     bits = [0] * 32 + pattern(192, 256)
-    time, clock, dout, reset = waveform(bits)
+    time, vectors = waveform(bits)
     pulse = (time > 100 * PERIOD) & (time < 103 * PERIOD)
-    reset = np.where(pulse, VDD, reset)
-    write(tmp_path / "bitstream.txt", time, clock, dout, reset)
+    vectors["rst"] = np.where(pulse, VDD, vectors["rst"])
+    write(tmp_path / "bitstream.txt", time, vectors)
     _, _, _, resets = bitstream.measure(tmp_path / "bitstream.txt", 0.5, VDD)
     assert resets == 3
+
+
+def decisions(tmp_path, bits, inputs, **options):
+    write(tmp_path / "bitstream.txt", *waveform(bits, inputs=inputs, **options))
+    return bitstream.check_decisions(tmp_path / "bitstream.txt", VDD)
+
+
+def test_known_wrong_decisions(tmp_path):
+    bits = [0] * 32 + pattern(192, 256)
+    inputs = [0.2 * (2 * bit - 1) for bit in bits]
+    # four wrong decisions above the deadband, one inside it and one in the settling cycles
+    inputs[40] = -inputs[40]
+    inputs[100] = 0.49 if bits[100] == 0 else -0.49
+    inputs[287] = -inputs[287]
+    inputs[150] = 0.015 if bits[150] == 0 else -0.015
+    inputs[200] = 0.008 if bits[200] == 0 else -0.008
+    inputs[10] = -inputs[10]
+    wrong, largest, _ = decisions(tmp_path, bits, inputs)
+    assert wrong == 4
+    assert largest == pytest.approx(0.49)
+
+
+def test_decisions_that_agree_count_none(tmp_path):
+    bits = [1] * 32 + pattern(192, 256)
+    wrong, largest, _ = decisions(tmp_path, bits, None)
+    assert wrong == 0 and largest == 0.0
+
+
+def test_swapped_sign_caught(tmp_path):
+    bits = [0] * 32 + pattern(192, 256)
+    time, vectors = waveform(bits)
+    vectors["o2p"], vectors["o2m"] = vectors["o2m"], vectors["o2p"]
+    write(tmp_path / "bitstream.txt", time, vectors)
+    wrong, largest, _ = bitstream.check_decisions(tmp_path / "bitstream.txt", VDD)
+    assert wrong == 256
+    assert largest == pytest.approx(0.2)
+
+
+def test_input_read_at_strobe_not_after(tmp_path):
+    # o2 follows the decision 2 ns after the strobe rises; the input before it decides
+    bits = [0] * 32 + pattern(192, 256)
+    inputs = [0.1 * (2 * bit - 1) for bit in bits]
+    time, vectors = waveform(bits, inputs=inputs)
+    kick = np.zeros_like(time)
+    for start in 8 * PERIOD + np.arange(288) * PERIOD:
+        inside = (time >= start + 5e-9) & (time <= start + PERIOD / 2)
+        kick[inside] = -0.3
+    vectors["o2p"] = vectors["o2p"] + kick / 2
+    vectors["o2m"] = vectors["o2m"] - kick / 2
+    write(tmp_path / "bitstream.txt", time, vectors)
+    wrong, _, _ = bitstream.check_decisions(tmp_path / "bitstream.txt", VDD)
+    assert wrong == 0
+
+
+def test_integrator_ranges_over_window(tmp_path):
+    bits = [1] * 32 + pattern(128, 256)
+    inputs = [0.3 * (2 * bit - 1) for bit in bits]
+    inputs[0] = 1.5
+    inputs[150] = 0.45
+    first = [0.25] * 288
+    first[0] = -1.2
+    first[60] = -0.35
+    first[61] = 0.6
+    time, vectors = waveform(bits, inputs=inputs, first=first)
+    # a phase-2 spike on o1 is not a state of the loop
+    spike = (time > 100.5 * PERIOD) & (time < 100.9 * PERIOD)
+    vectors["o1p"] = np.where(spike, vectors["o1p"] + 0.5, vectors["o1p"])
+    write(tmp_path / "bitstream.txt", time, vectors)
+    _, _, ranges = bitstream.check_decisions(tmp_path / "bitstream.txt", VDD)
+    assert ranges["o2"] == (pytest.approx(-0.3), pytest.approx(0.45))
+    assert ranges["o1"] == (pytest.approx(-0.35), pytest.approx(0.6))
+
+
+def test_short_or_garbled_records_fail(tmp_path):
+    with pytest.raises(bitstream.BitstreamError):
+        decisions(tmp_path, [1] * 250, None)
+    time, vectors = waveform([0] * 32 + pattern(192, 256))
+    write(tmp_path / "bitstream.txt", time, vectors)
+    data = np.loadtxt(tmp_path / "bitstream.txt")
+    shifted = data.copy()
+    shifted[5, 6] += 1e-9
+    np.savetxt(tmp_path / "bitstream.txt", shifted)
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.check_decisions(tmp_path / "bitstream.txt", VDD)
+    np.savetxt(tmp_path / "bitstream.txt", data[:, :-2])
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.check_decisions(tmp_path / "bitstream.txt", VDD)
+    np.savetxt(tmp_path / "bitstream.txt", data)
+    bitstream.check_decisions(tmp_path / "bitstream.txt", VDD)
+    lines = (tmp_path / "bitstream.txt").read_text().splitlines()
+    (tmp_path / "bitstream.txt").write_text("\n".join(lines[:100] + [lines[100][:40]] + lines[101:]))
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.check_decisions(tmp_path / "bitstream.txt", VDD)
+
+
+def test_missing_strobe_fails(tmp_path):
+    time, vectors = waveform([0] * 32 + pattern(192, 256))
+    vectors["strobe"] = np.where(time > 150 * PERIOD, 0.0, vectors["strobe"])
+    write(tmp_path / "bitstream.txt", time, vectors)
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.check_decisions(tmp_path / "bitstream.txt", VDD)
