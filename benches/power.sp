@@ -73,6 +73,8 @@ bpower_refn power_refn 0 v = v(vrefn)*i(vmeter_refn)
 bpower_bias power_bias 0 v = -v(bias_supply)*i(vbias_supply)
 
 .control
+* gear at reltol 5e-4 resolves the comparator's decisions, which the trapezoidal rule inverted in the loop
+option method=gear reltol=5e-4
 save v(power_vdd) v(power_refp) v(power_refn) v(power_bias)
 let period = 390.625e-9
 let ramp_end = 1e-6

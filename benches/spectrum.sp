@@ -70,6 +70,8 @@ xdut inp inn vrefp vrefn clk ibias rst cal en trim0 trim1 trim2 trim3 trim4 trim
 * the loop's per-cycle error must be resolved well under the in-band floor, so reltol is ten times tighter
 option klu
 option reltol=1e-4
+* gear, because the trapezoidal rule inverted the comparator's decisions in the loop
+option method=gear
 save v(dout) v(clk) v(rst)
 * the reset cycles, then 64 + 4096 host samples, one at each falling clock edge
 let tstop = (8 + 64 + 4096)*390.625e-9 + 390.625e-9/2

@@ -70,6 +70,8 @@ bstage2 stage2 0 v = (v(xdut.xint2.xota.s1p) + v(xdut.xint2.xota.s1m))/2
 breplica replica 0 v = v(xdut.vrep)
 
 .control
+* gear at reltol 5e-4 resolves the comparator's decisions, which the trapezoidal rule inverted in the loop
+option method=gear reltol=5e-4
 save v(out1) v(out2) v(stage1) v(stage2) v(replica)
 let cycles = 40
 let period = 390.625e-9
