@@ -52,7 +52,7 @@ Comparator repeating its previous decision
    With ±1 mV inputs, 15 of 24 decisions at tt repeated the previous one. The SR latch loaded the regenerating nodes with a gate capacitance that depends on its state. A pair of minimum inverters now stands between each latch node and the SR latch.
 
 Inverted ±1 mV decisions at 1.1 V common mode
-   The cause was numerical: 1 mV moves the triode currents by about 0.15%, below what the default reltol resolves. The comparator bench sets reltol = 1e-5, vntol = 1e-7 and abstol = 1e-14. Small decisions inside the modulator benches, which run at the default tolerances, can be affected in the same way; the loop shapes such errors like comparator offset.
+   The cause was numerical: 1 mV moves the triode currents by about 0.15%, below what the default reltol resolves. The comparator bench sets reltol = 1e-5, vntol = 1e-7 and abstol = 1e-14. Inside the loop the errors were far larger than 1 mV decisions. At the trapezoidal rule and the default tolerances the modulator benches inverted decisions on inputs of up to 0.49 V, because the time step was too long for the regenerating latch (see Decisions inverted by the solver in the loop).
 
 Latch too slow at slow_cold
    At 0.5 V common mode and -40 °C the latch did not resolve within phase 1 with 4 µm input devices, which are below threshold there. The inputs are now 16 µm and the strobe switches 4 µm, and the decision takes 52 ns.
@@ -115,6 +115,207 @@ Delayed phases outside their window under mismatch
 
 Decision bench under mismatch
    comparator_tran, which checks ±1 mV decisions, voided every mismatch sample at tt, because offsets of 20 to 60 mV defeat those decisions. It stays a nominal bench, and the offset itself is found by comparator_offset, a binary search of the input over 12 cycles in one transient.
+
+Decisions inverted by the solver in the loop
+   In the bitstream deck at the trapezoidal rule and ngspice's default tolerances, dout after the strobe disagreed with the sign of the second integrator's output at the strobe in 20 of 87 cycles at fast_hot, 10 at tt and 3 at slow_cold, on inputs of up to 0.49 V, and o2 swung from -0.55 to +1.17 V differential at x = 0.5. The ideal loop holds o2 between -0.33 and +0.61 V and o1 between -0.03 and +0.85 V there, for an input anywhere within 4 mV of x = 0.5 or any starting state (exactly x = 0.5 from a zero state gives o2 from -0.32 to +0.48 V). The bitstream means still passed, because the loop shapes the errors like comparator offset. The full runs at tt inverted 39, 52 and 24 of the window's 288 decisions at x = -0.5, 0 and +0.5.
+
+   The cause is numerical. The latch regenerates with a time constant of a few tens of picoseconds, and an implicit step much longer than that inverts the growing mode instead of following it. While the latch's differential is still small the truncation-error control does not see the mode, so the step at the decision is set by the strobe's own edge. The trapezoidal rule's longest step across the strobe's rise was 353 ps at fast_hot, 531 ps at tt and 1,063 ps at slow_cold, and gear's at the default tolerances 48, 61 and 97 ps. Gear's wrong decisions (one of 7 mV at fast_hot included) came in its longest steps, of 43 ps at fast_hot, 61 ps at tt and 61 to 69 ps at slow_cold.
+
+   The bitstream post script now counts the window's decisions that disagree with the sign of o2 at the strobe's rise, and the wrong_decisions row holds that count at zero at every corner and x. Inputs under 10 mV are not counted. In the resolved runs of the table the latch kicked o2 within 1 ns of the strobe by up to 27 to 34 mV at fast_hot, 22 to 25 mV at tt and 10 to 11 mV at slow_cold, growing with the input, and the deadband is no wider than any of these. The post also prints the range of each integrator's output at the strobe.
+
+   The settings below were compared on 100-cycle copies of the bitstream deck of commit d9e761a (8 reset cycles and 92 host samples at x = 0.5, with ``rusage all`` after the transient), run through a copy of signoff/legrim.toml (``signoff sim COPY BENCH --corner C --at xin=0.5``) on signoff's extraction of the committed legrim_int1 layout. Each cell gives fast_hot / tt / slow_cold, over the 87 cycles from the sixth host sample after the release, and a dash (–) marks a corner that was not run or a figure that does not apply. The step at the strobe is the longest time step across the strobe's rise through 60% of the supply. CPU is ngspice's total analysis time with other simulations sharing the machine, and it scatters by about 20% between runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Wrong decisions
+        - Largest wrong input (mV)
+        - o2 at the strobe (V)
+        - Time points
+        - CPU (s)
+        - Step at the strobe (ps)
+      * - as committed (trapezoidal)
+        - 20 / 10 / 3
+        - 488 / 214 / 107
+        - -0.55 to +1.17; -0.68 to +1.14; -0.44 to +0.63
+        - 22,624 / 24,107 / 23,862
+        - 162 / 176 / 220
+        - 353 / 531 / 1063
+      * - xmu=0.4
+        - 20 / – / –
+        - 552 / – / –
+        - -0.76 to +1.12; –; –
+        - 20,810 / – / –
+        - 180 / – / –
+        - 372 / – / –
+      * - xmu=0.3
+        - 17 / – / –
+        - 590 / – / –
+        - -1.04 to +1.81; –; –
+        - 20,761 / – / –
+        - 173 / – / –
+        - 432 / – / –
+      * - trtol=3
+        - – / – / 3
+        - – / – / 44
+        - –; –; -0.33 to +0.60
+        - – / – / 38,162
+        - – / – / 247
+        - – / – / 259
+      * - trtol=1
+        - 0 / 0 / 0
+        - – / – / –
+        - -0.32 to +0.55; -0.30 to +0.55; -0.29 to +0.58
+        - 64,057 / 66,604 / 65,872
+        - 438 / 381 / 361
+        - 16 / 20 / 36
+      * - reltol=1e-4
+        - 0 / 0 / 0
+        - – / – / –
+        - -0.33 to +0.53; -0.25 to +0.51; -0.29 to +0.58
+        - 72,499 / 75,219 / 76,062
+        - 497 / 426 / 442
+        - 13 / 15 / 31
+      * - method=gear
+        - 0 / 1 / 1
+        - – / 22 / 46
+        - -0.32 to +0.55; -0.31 to +0.55; -0.38 to +0.56
+        - 39,084 / 40,649 / 41,891
+        - 273 / 291 / 357
+        - 48 / 61 / 97
+      * - method=gear reltol=2e-3
+        - 21 / – / –
+        - 550 / – / –
+        - -0.72 to +1.10; –; –
+        - 24,239 / – / –
+        - 197 / – / –
+        - 310 / – / –
+      * - method=gear abstol=1e-10 chgtol=1e-13
+        - 9 / – / –
+        - 430 / – / –
+        - -0.56 to +1.22; –; –
+        - 22,284 / – / –
+        - 185 / – / –
+        - 192 / – / –
+      * - method=gear trtol=5
+        - 0 / 0 / 0
+        - – / – / –
+        - -0.33 to +0.54; -0.28 to +0.50; -0.30 to +0.59
+        - 46,295 / 49,497 / 50,033
+        - 315 / 340 / 333
+        - 24 / 26 / 49
+      * - method=gear trtol=3
+        - 0 / 0 / 0
+        - – / – / –
+        - -0.33 to +0.54; -0.26 to +0.51; -0.26 to +0.53
+        - 60,226 / 61,773 / 61,189
+        - 349 / 395 / 348
+        - 18 / 21 / 36
+      * - method=gear reltol=5e-4
+        - 0 / 0 / 0
+        - – / – / –
+        - -0.24 to +0.45; -0.26 to +0.50; -0.28 to +0.58
+        - 57,309 / 58,213 / 56,908
+        - 359 / 362 / 334
+        - 21 / 23 / 38
+
+   Gear at reltol = 5e-4 is used in every deck that holds the comparator in the loop (bitstream, startup and power, while spectrum adds gear to its own reltol of 1e-4). Gear at trtol = 5 also left no wrong decision with 9 to 17% fewer Newton iterations, but its step at the strobe at slow_cold was 49 ps against the 61 ps in which gear had inverted a decision there. At reltol = 5e-4 the step at each corner stays at least 1.5 times shorter than the shortest step in which gear at the default tolerances inverted a decision at that corner. The setting costs 2.4 times the time points of the committed one and 2.2 to 2.4 times its Newton iterations, which the machine's load does not scatter. The bitstream rows took 182 run-minutes in the CI run at commit 9592a0d, so about 420 at this setting on the same extraction, and startup and power grow likewise.
+
+   The setting left no wrong decision in the full runs at tt, brought the states inside the ideal loop's ranges and moved the means at x = ±0.5 by two decisions in 256, onto the input. It moved the first integrator's settling figures by less than 1e-6. The bitstream figures below come from ``signoff sim signoff/legrim.toml bitstream --corner tt`` at commit 132f2d5 (gear) and from the same deck at commit ae6df8d (trapezoidal) through a copy of the configuration. The int1_step figures come from ``signoff sim signoff/legrim.toml int1_step --corner tt,slow_hot`` at commit ae6df8d and from a copy of the deck with ``.option method=gear`` added. int1_step holds no comparator and keeps its own reltol of 1e-5.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - x
+        - Setting
+        - Mean
+        - Wrong decisions
+        - o1 at the strobe (V)
+        - o2 at the strobe (V)
+      * - -0.5
+        - trapezoidal
+        - -0.507812
+        - 39 (to 353 mV)
+        - -0.92 to +0.21
+        - -1.03 to +0.65
+      * - -0.5
+        - gear, reltol 5e-4
+        - -0.500000
+        - 0
+        - -0.84 to -0.02
+        - -0.58 to +0.29
+      * - -0.5
+        - ideal loop
+        - -0.500000
+        - 0
+        - -0.85 to +0.03
+        - -0.61 to +0.33
+      * - +0.0
+        - trapezoidal
+        - +0.000000
+        - 52 (to 293 mV)
+        - -0.57 to +0.72
+        - -0.80 to +0.85
+      * - +0.0
+        - gear, reltol 5e-4
+        - +0.000000
+        - 0
+        - -0.31 to +0.35
+        - -0.39 to +0.41
+      * - +0.0
+        - ideal loop
+        - +0.000000
+        - 0
+        - -0.48 to +0.48
+        - -0.48 to +0.48
+      * - +0.5
+        - trapezoidal
+        - +0.507812
+        - 24 (to 292 mV)
+        - -0.33 to +1.13
+        - -0.76 to +1.14
+      * - +0.5
+        - gear, reltol 5e-4
+        - +0.500000
+        - 0
+        - +0.06 to +0.71
+        - -0.28 to +0.51
+      * - +0.5
+        - ideal loop
+        - +0.500000
+        - 0
+        - -0.03 to +0.85
+        - -0.33 to +0.61
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Setting
+        - step_v (V)
+        - step_error_180ns
+        - dynamic_error_180ns
+      * - tt
+        - trapezoidal
+        - 0.48002
+        - 8.64e-05
+        - 4.2e-07
+      * - tt
+        - gear
+        - 0.48003
+        - 8.72e-05
+        - 6.3e-07
+      * - slow_hot
+        - trapezoidal
+        - 0.47998
+        - 8.88e-06
+        - 0
+      * - slow_hot
+        - gear
+        - 0.47998
+        - 8.46e-06
+        - 0
 
 Integrators and trim
 --------------------

@@ -11,8 +11,8 @@ SETTLE_CYCLES = 32
 MEASURED_CYCLES = 256
 VECTORS = ("clk", "dout", "rst", "strobe", "o1p", "o1m", "o2p", "o2m")
 
-# 10 mV is under the latch's largest kick on o2 within 1 ns of the strobe at every corner (11 mV at
-# slow_cold, 34 mV at fast_hot, x = 0.5), so smaller decisions are left to the comparator benches
+# 10 mV is no wider than the latch's largest kick on o2 within 1 ns of the strobe at any corner (10 to
+# 11 mV at slow_cold, up to 34 mV at fast_hot, x = 0.5), so smaller decisions are left to the comparator benches
 DEADBAND_V = 0.01
 
 

@@ -48,7 +48,7 @@ The trim bench (`benches/trim.sp`, driven by `legrim/trim_bench.py`) drives the 
 
 The control logic legrim_ctrl (`rtl/legrim_ctrl.sv`, 26 flip-flops) synchronises the power-on reset, holds rst for 34 cycles after por_n rises, keeps the trim register and runs the calibration sequence on a rising edge of cal_start: cal with 8 reset cycles, release, one cycle, a 25-cycle freeze with frozen high, 32 cycles, a second 25-cycle freeze, then cal low and the power-up reset again. Each freeze ends by itself, so a tester only watches frozen. `benches/ctrl_cosim.spice` runs legrim_ctrl, compiled by Icarus, inside ngspice through d_cosim, with por_n released by the bench's supply ramp. The bitstream and startup benches still drive the pins from their own sources, because with legrim_ctrl a bitstream run was about twice as slow and its reset release disturbs the start-up figure under mismatch; both are on the pending list. Its own testbench, reset test and the stock OpenROAD flow (sky130hd) are ctrl_bench, ctrl_reset and ctrl_flow.
 
-The behavioural model (`model/legrim_modulator.sv`, real-number SystemVerilog for Icarus) updates each integrator once a phase with its finite gain, two-pole settling after slewing, offsets, kT/C and the amplifier's noise from a seeded generator, and the trim step. `legrim/model.py` fits it at each corner from the product's own benches (ota1_ac, ota2_ac, noise and a step deck, `benches/slew_step.sp`), in the same run that uses it. model_sndr runs it with a -6 dBFS tone at bin 25 of 65,536 cycles (977 Hz) and measures the SNDR with `legrim/sndr.py`, and the bitstream bench's post script runs it at the transistor run's input, reset and window and prints model_difference. The same trim search drives the model, with the sign taken from its bitstream mean.
+The behavioural model (`model/legrim_modulator.sv`, real-number SystemVerilog for Icarus) updates each integrator once a phase with its finite gain, two-pole settling after slewing, offsets, kT/C and the amplifier's noise from a seeded generator, and the trim step. `legrim/model.py` fits it at each corner from the product's own benches (ota1_ac, ota2_ac, noise and a step deck, `benches/slew_step.sp`), in the same run that uses it. model_sndr runs it with a -6 dBFS tone at bin 25 of 65,536 cycles (977 Hz) and measures the SNDR with `legrim/sndr.py`, and the bitstream bench's post script runs it at the transistor run's input, reset and window and prints model_difference. That post script also counts the window's decisions that disagree with the sign of the second integrator's output at the strobe (wrong_decisions, inputs under 10 mV not counted). Every deck that runs the loop integrates with gear at reltol 5e-4 or tighter, because the trapezoidal rule inverted the latch's decisions there. The same trim search drives the model, with the sign taken from its bitstream mean.
 
 ## Results
 
