@@ -224,6 +224,8 @@ Decisions inverted by the solver in the loop
 
    The setting left no wrong decision in the full runs at tt, brought the states inside the ideal loop's ranges and moved the means at x = ±0.5 by two decisions in 256, onto the input. It moved the first integrator's settling figures by less than 1e-6. The bitstream figures below come from ``signoff sim signoff/legrim.toml bitstream --corner tt`` at commit 132f2d5 (gear) and from the same deck at commit ae6df8d (trapezoidal) through a copy of the configuration. The int1_step figures come from ``signoff sim signoff/legrim.toml int1_step --corner tt,slow_hot`` at commit ae6df8d and from a copy of the deck with ``.option method=gear`` added. int1_step holds no comparator and keeps its own reltol of 1e-5.
 
+   At tt the startup deck read 13 cycles to settle against 12, with out1_error_p1_mv 10.8 against 10.5, and the power deck 1.0199 mW against 1.0179 mW (``signoff sim signoff/legrim.toml startup --corner tt --samples 0`` and ``signoff sim signoff/legrim.toml power --corner tt`` at commit 132f2d5, against the decks of commit d9e761a through a copy of the configuration). The startup rows' mismatch samples at slow_cold and fast_hot were not rerun, and the first integrator's phase-1 common mode at fast_hot stands 0.63 mV over its row on the pending list.
+
    .. list-table::
       :header-rows: 1
 
