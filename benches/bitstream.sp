@@ -58,5 +58,8 @@ let tstop = (35 + 288)*390.625e-9 + 390.625e-9/2
 tran 8n $&tstop 0 8n uic
 * the post script reads these columns in this order
 wrdata bitstream.txt v(clk) v(dout) v(rst) v(xdut.strobe) v(xdut.o1p) v(xdut.o1m) v(xdut.o2p) v(xdut.o2m)
+
+* simulator cpu time
+shell python3 $ROOT/legrim/cpu.py deck
 .endc
 .end

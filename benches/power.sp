@@ -103,6 +103,9 @@ echo "refp_mw = $&refp_mw"
 echo "refn_mw = $&refn_mw"
 echo "bias_mw = $&bias_mw"
 echo "power_mw = $&power_mw"
+
+* simulator cpu time
+shell python3 $ROOT/legrim/cpu.py deck
 .endc
 
 .end

@@ -77,5 +77,8 @@ save v(dout) v(clk) v(rst)
 let tstop = (8 + 64 + 4096)*390.625e-9 + 390.625e-9/2
 tran 8n $&tstop 0 8n uic
 wrdata bitstream.txt v(clk) v(dout) v(rst)
+
+* simulator cpu time
+shell python3 $ROOT/legrim/cpu.py deck
 .endc
 .end

@@ -126,6 +126,9 @@ echo "out2_error_p1_mv = $&out2_error_p1_mv"
 echo "out2_error_p2_mv = $&out2_error_p2_mv"
 echo "stage1_to_replica_mv = $&stage1_to_replica_mv"
 echo "stage2_to_replica_mv = $&stage2_to_replica_mv"
+
+* simulator cpu time
+shell python3 $ROOT/legrim/cpu.py deck
 .endc
 
 .end

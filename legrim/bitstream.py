@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from legrim import model
+from legrim import cpu, model
 
 SETTLE_CYCLES = 32
 MEASURED_CYCLES = 256
@@ -165,10 +165,13 @@ def main():
         modelled, fit = model_mean(folder, path, xin, vdd)
     except (model.ModelError, BitstreamError, OSError, ValueError) as error:
         print(f"bitstream: no model comparison: {error}", file=sys.stderr)
-        return 0
-    print("\n".join(model.report(fit)))
-    print(f"model_bitstream_mean = {modelled:.6f}")
-    print(f"model_difference = {abs(modelled - mean):.6f}")
+    else:
+        print("\n".join(model.report(fit)))
+        print(f"model_bitstream_mean = {modelled:.6f}")
+        print(f"model_difference = {abs(modelled - mean):.6f}")
+
+    # the model's fits are simulations of their own, so the post's time counts
+    print(f"post_cpu_seconds = {cpu.own_seconds():.2f}")
     return 0
 
 
