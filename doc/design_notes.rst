@@ -222,6 +222,8 @@ Decisions inverted by the solver in the loop
 
    Gear at reltol = 5e-4 is used in every deck that holds the comparator in the loop (bitstream, startup and power, while spectrum adds gear to its own reltol of 1e-4). Gear at trtol = 5 also left no wrong decision with 9 to 17% fewer Newton iterations, but its step at the strobe at slow_cold was 49 ps against the 61 ps in which gear had inverted a decision there. At reltol = 5e-4 the step at each corner stays at least 1.5 times shorter than the shortest step in which gear at the default tolerances inverted a decision at that corner. The setting costs 2.4 times the time points of the committed one and 2.2 to 2.4 times its Newton iterations, which the machine's load does not scatter. The bitstream rows took 182 run-minutes in the CI run at commit 9592a0d, so about 420 at this setting on the same extraction, and startup and power grow likewise.
 
+   Short steps at the strobe alone do not cure the trapezoidal rule. In a trial outside the benches, nine XSPICE bridges on strobe put a breakpoint every 100 ps through the first 0.8 ns after each rise, so the steps across the rise were 1 to 50 ps. About 20 of 87 decisions at fast_hot were still inverted, on inputs of up to 0.50 V, as many as without the breakpoints (100-cycle copy of the deck of commit d9e761a on the project's merged extraction, ``signoff sim`` at fast_hot, x = 0.5). The trapezoidal rule's lack of damping on the latch is part of the cause, and the setting relies on gear for it as well as on the shorter step.
+
    The setting left no wrong decision in the full runs at tt, brought the states inside the ideal loop's ranges and moved the means at x = ±0.5 by two decisions in 256, onto the input. It moved the first integrator's settling figures by less than 1e-6. The bitstream figures below come from ``signoff sim signoff/legrim.toml bitstream --corner tt`` at commit 132f2d5 (gear) and from the same deck at commit ae6df8d (trapezoidal) through a copy of the configuration. The int1_step figures come from ``signoff sim signoff/legrim.toml int1_step --corner tt,slow_hot`` at commit ae6df8d and from a copy of the deck with ``.option method=gear`` added. int1_step holds no comparator and keeps its own reltol of 1e-5.
 
    At tt the startup deck read 13 cycles to settle against 12, with out1_error_p1_mv 10.8 against 10.5, and the power deck 1.0199 mW against 1.0179 mW (``signoff sim signoff/legrim.toml startup --corner tt --samples 0`` and ``signoff sim signoff/legrim.toml power --corner tt`` at commit 132f2d5, against the decks of commit d9e761a through a copy of the configuration). The startup rows' mismatch samples at slow_cold and fast_hot were not rerun, and the first integrator's phase-1 common mode at fast_hot stands 0.63 mV over its row on the pending list.
@@ -339,7 +341,7 @@ Drift reads in ngspice measures
 
 
 Output common mode at the end of phase 1
-   In the CI run at commit 9592a0d the first integrator's output common mode at the end of phase 1, 40 cycles after power-up, read 30.63 mV from vcmr at fast_hot sample 4, against its 30 mV row. It read 29.76 mV in the run at commit 3c2a00e, before the clock generator's two-stage delay, and 30.07 mV with legrim_ctrl driving rst (``signoff sim signoff/legrim.toml startup --corner fast_hot,slow_cold --samples 6``). Without mismatch it is 17 mV at fast_hot, so the samples' spread rides on a systematic error at the end of phase 1. It is not mended yet and is on the pending list with its figure.
+   In the CI run at commit 9592a0d the first integrator's output common mode at the end of phase 1, 40 cycles after power-up, read 30.63 mV from vcmr at fast_hot sample 4, against its 30 mV row. It read 29.76 mV in the run at commit 3c2a00e, before the clock generator's two-stage delay, and 30.07 mV with legrim_ctrl driving rst (``signoff sim signoff/legrim.toml startup --corner fast_hot,slow_cold --samples 6``). Without mismatch it is 17 mV at fast_hot, so the samples' spread rides on a systematic error at the end of phase 1. With the project's merged extraction, gear at reltol 5e-4 and legrim_ctrl's reset release in the deck it reads 29.66 mV at fast_hot sample 4 and 17.17 mV without mismatch (``signoff sim signoff/legrim.toml startup --corner fast_hot --samples 6``), so the row is met again, with 0.34 mV to spare. The systematic part is not mended yet.
 
 Sign-off run time
    The sign-off run simulates more cycles than the plan's 11,000 modulator-cycle equivalents. Three changes were made to the trim bench, which holds most of them. The first (commit eeecac2) ran each sample as one transient at 27 °C for the whole search, with the code changed between reads in ngspice's pipe mode, and one transient at each of -40 and 85 °C with the supply stepped between two reads. The second (commit aafc63a) cut the reset hold before the first read from 24 to 8 cycles once start-up was mended. With both, the CI run at commit 3c2a00e simulated 494 first-integrator cycles a sample and about 12,700 equivalents in all. The third (commit 7599455) shortened each read's slot from 47 to 45 cycles with 2-cycle freezes and the atest read 0.65 µs into each freeze, which gave 474 cycles a sample and the same trim codes and residuals within 0.01 mV at tt on the schematic integrator. The CI run at commit 9592a0d then simulated about 12,700 equivalents by each bench's cycles_simulated, with the clock generator's ten cycles a run counted from its deck: the bitstream rows 4,144, the trim rows 7,374 and the rest about 1,170. The rest is set by the specification and the plan: six or more reads a search, two temperatures that cannot share a transient, 14 bitstream runs of 296 cycles and, with legrim_ctrl driving rst, 30 more cycles a bitstream run for its power-up reset.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it. A second reading of the plan added two cases (13 and 14), and a review of the changes made after the first build added four more (15 to 18). No requirement was eased for any of them. The last column names the test or run that covers the fix, or says that it is pending and on which part it waits. Pending items are also listed in ``signoff/pending``.
+The plan was reviewed against the specification before design work, by working concrete cases through it. A second reading of the plan added two cases (13 and 14), a review of the changes made after the first build added four more (15 to 18), and a review of the drawn core and the loop runs added three on the simulation of the loop (19 to 21). No requirement was eased for any of them. The last column names the test or run that covers the fix, or says that it is pending and on which part it waits. Pending items are also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,18 @@ The plan was reviewed against the specification before design work, by working c
      - minor
      - The 32 settling cycles are counted from the release of rst, whatever drives it.
      - The bitstream post script finds the release in the logged rst and prints ``reset_cycles_in_window``, which the row ``bitstream_window_reset`` holds at zero at every corner. The model's matching window waits for the model.
+   * - 19
+     - At the trapezoidal rule and the default tolerances the loop's comparator decided against the sign of its input in up to a quarter of the cycles, on inputs of up to 0.49 V at fast_hot, and the integrators swung far past the ideal loop's ranges while the bitstream means still passed.
+     - serious
+     - Every deck that holds the comparator in the loop (bitstream, startup, power and spectrum) runs at gear, with reltol = 5e-4 except in the spectrum deck, which keeps its 1e-4. The setting was chosen from 100-cycle runs of eleven settings at fast_hot, tt and slow_cold.
+     - The bitstream post script prints ``wrong_decisions``, the decisions of the 288-cycle window that disagree with the sign of the second integrator's output at the strobe by more than a 10 mV deadband, and the row ``wrong_decisions`` holds it at zero at every corner and x. The post also prints both integrators' ranges at the strobe. The comparison of settings is in the design notes (Decisions inverted by the solver in the loop).
+   * - 20
+     - signoff's extraction of legrim_int1 has one instance a drawn finger (444 transistors and 164 MIM units), which cost 2.6 times the schematic per time point, most of all in the trim rows.
+     - serious
+     - ``make layout`` extracts legrim_int1 in Magic and merges parallel fingers with their own junctions into one instance each, with m and mult both set, because the kit scales mismatch with mult and ngspice multiplies the current with m. signoff simulates this netlist under the cell's ``extracted`` key, which it matches against the schematic and against its own extraction's capacitance.
+     - The 60-cycle runs on the schematic, signoff's extraction and the merged one, with ota1_ac, int1_step and a tt trim run on both extractions and a mismatch deck of m against separate fingers (design notes, Extraction slower than the schematic). The drawn cell's configuration passes DRC, LVS and its layout fault on it.
+   * - 21
+     - With legrim_ctrl in d_cosim a 60-cycle loop run took 2.5 times the time points.
+     - serious
+     - ngspice lowers trtol from 7 to 1 in any circuit that holds an XSPICE device. The co-simulation sets xtrtol = 7, so a deck with legrim_ctrl runs as it does on its own sources, and legrim_ctrl drives rst, cal, en and trim in the bitstream and startup benches at every corner.
+     - The 60-cycle pair at tt (13,756 against 14,347 time points) and the full tt run (design notes, Co-simulation time points). The bitstream rows run with legrim_ctrl, so ``reset_cycles_in_window`` is judged on its own reset release.

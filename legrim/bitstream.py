@@ -50,14 +50,29 @@ def rising_edges(time, signal, threshold):
     return falling_edges(time, -signal, -threshold)
 
 
-def release_time(time, reset, threshold):
-    """Time of the first fall of the reset input; the window is counted from it."""
+def release_time(time, reset, threshold, least_high=0.0):
+    """Time of the first fall of the reset input after it was held for `least_high`.
+
+    The window is counted from it. A reset that follows the supply up can cross the threshold
+    more than once within a nanosecond on the ramp, and such a glitch is no release.
+    """
     if not np.any(reset > threshold):
         raise BitstreamError("reset is never asserted, so the window has no start")
     falls = falling_edges(time, reset, threshold)
-    if falls.size == 0:
-        raise BitstreamError("reset is never released")
-    return falls[0]
+    rises = rising_edges(time, reset, threshold)
+    for fall in falls:
+        before = rises[rises < fall]
+        start = before[-1] if before.size else time[0]
+        if fall - start >= least_high:
+            return fall
+    raise BitstreamError("reset is never released")
+
+
+def clock_period(time, clock, threshold):
+    edges = falling_edges(time, clock, threshold)
+    if edges.size < 2:
+        raise BitstreamError("fewer than two clock edges")
+    return float(np.median(np.diff(edges)))
 
 
 def sample_bits(time, clock, dout, threshold, after=None):
@@ -86,7 +101,7 @@ def measure(path, xin, vdd):
     time, record = read_record(path)
     clock, dout, reset = record["clk"], record["dout"], record["rst"]
     threshold = vdd / 2
-    release = release_time(time, reset, threshold)
+    release = release_time(time, reset, threshold, clock_period(time, clock, threshold))
     bits, edges = sample_bits(time, clock, dout, threshold, after=release)
     mean = bitstream_mean(bits)
     window = edges[SETTLE_CYCLES:SETTLE_CYCLES + MEASURED_CYCLES]
@@ -102,7 +117,7 @@ def check_decisions(path, vdd, deadband=DEADBAND_V, settle=SETTLE_CYCLES, measur
     """
     time, record = read_record(path)
     threshold = vdd / 2
-    release = release_time(time, record["rst"], threshold)
+    release = release_time(time, record["rst"], threshold, clock_period(time, record["clk"], threshold))
     bits, edges = sample_bits(time, record["clk"], record["dout"], threshold, after=release)
     if len(edges) < settle + measured:
         raise BitstreamError(f"{len(edges)} cycles after the reset release, {settle + measured} needed")
@@ -130,7 +145,7 @@ def check_decisions(path, vdd, deadband=DEADBAND_V, settle=SETTLE_CYCLES, measur
 def model_mean(folder, path, xin, vdd):
     """Fit the model at the run's corner and run it with the transistor run's reset and window."""
     time, record = read_record(path)
-    release = release_time(time, record["rst"], vdd / 2)
+    release = release_time(time, record["rst"], vdd / 2, clock_period(time, record["clk"], vdd / 2))
     fit = model.fit_from_environment(os.path.join(folder, "model"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     bits, _ = model.run(fit.parameters, os.path.join(folder, "model"), MEASURED_CYCLES, settle=SETTLE_CYCLES,

@@ -161,7 +161,8 @@ def compose(deck, header, netlist, params=None):
                 continue
             line = f".include {path}"
         body.append(line)
-    text = "\n".join(body)
+    # decks name the project's files from $ROOT, as a sign-off run reads them
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), "\n".join(body))
 
     # an extracted cell holds only kit devices, and its inner nodes are named xdut.x1_n
     for cell, content in cells.items():

@@ -122,6 +122,18 @@ def test_window_counted_from_reset_release(tmp_path):
     assert mean == pytest.approx(0.5) and cycles == 328 and resets == 0
 
 
+def test_glitch_on_the_supply_ramp_is_no_release(tmp_path):
+    # reset follows the supply up and crosses the threshold twice within a nanosecond
+    bits = [1] * 32 + pattern(192, 256)
+    time, vectors = waveform(bits, reset_cycles=40)
+    rst = np.where(time <= PERIOD, 0.0, vectors["rst"])
+    rst = np.where(np.isclose(time, PERIOD + 2e-9, rtol=0, atol=1e-13), 0.0, rst)
+    write(tmp_path / "bitstream.txt", time, dict(vectors, rst=rst))
+    mean, _, _, resets = bitstream.measure(tmp_path / "bitstream.txt", 0.5, VDD)
+    assert mean == pytest.approx(0.5) and resets == 0
+    assert bitstream.check_decisions(tmp_path / "bitstream.txt", VDD)[0] == 0
+
+
 def test_reset_never_released_or_never_asserted_fails(tmp_path):
     time, vectors = waveform([1] * 300)
     write(tmp_path / "bitstream.txt", time, dict(vectors, rst=np.full_like(time, VDD)))
