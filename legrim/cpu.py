@@ -11,6 +11,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # a first-integrator cycle with its clock generator and bias counts as this much of a modulator cycle
 INTEGRATOR_WEIGHT = 0.75
 INTEGRATOR_BENCHES = ("trim", "trim_cal_sweep", "trim_offset_case", "int1_step", "slew_step")
+# their cycles are the model's or the logic's own, not transistor cycles
+UNWEIGHTED_BENCHES = ("model_sndr", "ctrl_bench", "ctrl_reset", "ctrl_flow")
 
 
 class CpuError(RuntimeError):
@@ -118,7 +120,8 @@ def report(benches, missing, cores):
     lines = ["| Bench | Runs | Cycles | CPU-minutes | Longest run (min) |", "|---|---|---|---|---|"]
     cycles = equivalents = seconds = 0.0
     for bench, entry in sorted(benches.items(), key=lambda item: -item[1]["seconds"]):
-        weight = INTEGRATOR_WEIGHT if bench.split()[0] in INTEGRATOR_BENCHES else 1.0
+        name = bench.split()[0]
+        weight = INTEGRATOR_WEIGHT if name in INTEGRATOR_BENCHES else 0.0 if name in UNWEIGHTED_BENCHES else 1.0
         cycles += entry["cycles"]
         equivalents += weight * entry["cycles"]
         seconds += entry["seconds"]
@@ -127,7 +130,7 @@ def report(benches, missing, cores):
     lines.append(f"| total | {sum(entry['runs'] for entry in benches.values())} | {cycles:,.0f} "
                  f"| {seconds / 60:.1f} | |")
     lines.append("")
-    lines.append(f"modulator-cycle equivalents: {equivalents:,.0f}")
+    lines.append(f"transistor modulator-cycle equivalents: {equivalents:,.0f}")
     lines.append(f"cpu_minutes = {seconds / 60:.1f}")
     lines.append(f"cores = {cores}")
     if missing:

@@ -48,6 +48,13 @@ def test_tally_by_bench_with_weights(tmp_path):
     assert "modulator-cycle equivalents: 900" in text
 
 
+def test_model_cycles_are_no_transistor_cycles(tmp_path):
+    write_run(tmp_path, "model_sndr", "tt", "cycles_simulated = 66560\ncpu_seconds = 20\n", "command.log")
+    write_run(tmp_path, "power", "tt", "cycles_simulated = 99\ncpu_seconds = 60\n")
+    benches, missing = cpu.tally([tmp_path])
+    assert "modulator-cycle equivalents: 99" in cpu.report(benches, missing, 2)
+
+
 def test_run_without_cpu_is_listed(tmp_path):
     write_run(tmp_path, "power", "tt", "cycles_simulated = 99\n")
     benches, missing = cpu.tally([tmp_path])
