@@ -338,4 +338,4 @@ The table gives every row of the specification and of the project's own configur
      - slow_cold sample 4
      - met
 
-The model's SNDR (-6 dBFS tone at 977 Hz, 65,536 cycles, 10 kHz band) read 82.72 dB at tt and 82.49 dB at fast_hot in single runs of ``signoff sim signoff/legrim.toml model_sndr`` at commit 6594ffa, against at least 80 dB. The control logic's rows were met by single runs of ctrl_bench, ctrl_reset and ctrl_flow: 0 failures, 0 unknown outputs, 0 route violations, 1.123 ns of setup slack at the slow corner and 0.136 ns of hold slack at the fast corner. The row of the first integrator's output common mode at the end of phase 1 is missed by 0.63 mV at one mismatch sample and is on the pending list.
+The model's SNDR (-6 dBFS tone at 977 Hz, 65,536 cycles, 10 kHz band) read 82.72 dB at tt and 82.49 dB at fast_hot in single runs of ``signoff sim signoff/legrim.toml model_sndr`` at commit 6594ffa, against at least 80 dB. The control logic's rows were met by single runs of ctrl_bench, ctrl_reset and ctrl_flow: 0 failures, 0 unknown outputs, 0 route violations, 1.123 ns of setup slack at the slow corner and 0.136 ns of hold slack at the fast corner. The row of the first integrator's output common mode at the end of phase 1 read 29.66 mV against 30 mV at fast_hot sample 4 in the CI run at commit 8265807, with legrim_ctrl's reset release in the start-up bench.

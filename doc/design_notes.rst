@@ -346,6 +346,8 @@ Output common mode at the end of phase 1
 Sign-off run time
    The sign-off run simulates more cycles than the plan's 11,000 modulator-cycle equivalents. Three changes were made to the trim bench, which holds most of them. The first (commit eeecac2) ran each sample as one transient at 27 °C for the whole search, with the code changed between reads in ngspice's pipe mode, and one transient at each of -40 and 85 °C with the supply stepped between two reads. The second (commit aafc63a) cut the reset hold before the first read from 24 to 8 cycles once start-up was mended. With both, the CI run at commit 3c2a00e simulated 494 first-integrator cycles a sample and about 12,700 equivalents in all. The third (commit 7599455) shortened each read's slot from 47 to 45 cycles with 2-cycle freezes and the atest read 0.65 µs into each freeze, which gave 474 cycles a sample and the same trim codes and residuals within 0.01 mV at tt on the schematic integrator. The CI run at commit 9592a0d then simulated about 12,700 equivalents by each bench's cycles_simulated, with the clock generator's ten cycles a run counted from its deck: the bitstream rows 4,144, the trim rows 7,374 and the rest about 1,170. The rest is set by the specification and the plan: six or more reads a search, two temperatures that cannot share a transient, 14 bitstream runs of 296 cycles and, with legrim_ctrl driving rst, 30 more cycles a bitstream run for its power-up reset.
 
+   Two later changes pulled in opposite directions. The project's merged extraction of the first integrator roughly halved the cost of every bench that holds it, and the trim rows fell from 370 to 175 run-minutes. Gear at reltol 5e-4, which the comparator's decisions in the loop need, takes 2.4 times the time points of the trapezoidal rule in the bitstream, startup and power runs. With legrim_ctrl's 35-cycle power-up reset in every bitstream run, the CI run at commit 8265807 spent 479 CPU-minutes with eight runs going on 8 cores (bitstream 197, trim 175, startup 50, the trim sweep and case 25, the rest 32) in 64 minutes of wall time, by the ``cpu_seconds`` that every run now prints.
+
 Bitstream runs past their time-out
    With legrim_ctrl driving rst, a bitstream run is 326 cycles, and with the machine loaded one took 29 minutes and eight others were still running at the bench's 30-minute time-out in the CI run at commit bbe0471, which was stopped there (about 5 s a cycle against 3 s in the run at commit 9592a0d). The time-out is a guard against a hung run, not a limit on the run's length, so it was raised to 60 minutes. A 326-cycle run with legrim_ctrl was also still going after 20 CPU-minutes with the machine otherwise quiet, against about 11 for the 296-cycle run before, so the bitstream deck went back to its own control sources while the slowdown is found.
 
