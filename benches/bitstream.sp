@@ -49,8 +49,8 @@ xdut inp inn vrefp vrefn clk ibias rst cal en trim0 trim1 trim2 trim3 trim4 trim
 .control
 * klu and an 8 ns largest step are each about a fifth faster here; no noise analysis runs in this deck
 option klu
-* gear at reltol 5e-4, because the trapezoidal rule at the default reltol steps through the latch's
-* regeneration in hundreds of picoseconds and inverted decisions of up to 0.5 V
+* gear at reltol 5e-4, because the trapezoidal rule mis-resolves the regenerating latch and
+* inverted decisions of up to 0.5 V, even with short steps at the strobe
 option method=gear reltol=5e-4
 save v(clk) v(dout) v(rst) v(xdut.strobe) v(xdut.o1p) v(xdut.o1m) v(xdut.o2p) v(xdut.o2m)
 * the reset cycles, then 32 + 256 host samples, one at each falling clock edge

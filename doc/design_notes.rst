@@ -52,7 +52,7 @@ Comparator repeating its previous decision
    With ±1 mV inputs, 15 of 24 decisions at tt repeated the previous one. The SR latch loaded the regenerating nodes with a gate capacitance that depends on its state. A pair of minimum inverters now stands between each latch node and the SR latch.
 
 Inverted ±1 mV decisions at 1.1 V common mode
-   The cause was numerical: 1 mV moves the triode currents by about 0.15%, below what the default reltol resolves. The comparator bench sets reltol = 1e-5, vntol = 1e-7 and abstol = 1e-14. Inside the loop the errors were far larger than 1 mV decisions. At the trapezoidal rule and the default tolerances the modulator benches inverted decisions on inputs of up to 0.49 V, because the time step was too long for the regenerating latch (see Decisions inverted by the solver in the loop).
+   The cause was numerical: 1 mV moves the triode currents by about 0.15%, below what the default reltol resolves. The comparator bench sets reltol = 1e-5, vntol = 1e-7 and abstol = 1e-14. Inside the loop the errors were far larger than 1 mV decisions. At the trapezoidal rule and the default tolerances the modulator benches inverted decisions on inputs of up to 0.49 V, because the trapezoidal rule mis-resolves the regenerating latch (see Decisions inverted by the solver in the loop).
 
 Latch too slow at slow_cold
    At 0.5 V common mode and -40 °C the latch did not resolve within phase 1 with 4 µm input devices, which are below threshold there. The inputs are now 16 µm and the strobe switches 4 µm, and the decision takes 52 ns.
@@ -226,7 +226,7 @@ Decisions inverted by the solver in the loop
 
    The setting left no wrong decision in the full runs at tt, brought the states inside the ideal loop's ranges and moved the means at x = ±0.5 by two decisions in 256, onto the input. It moved the first integrator's settling figures by less than 1e-6. The bitstream figures below come from ``signoff sim signoff/legrim.toml bitstream --corner tt`` at commit 132f2d5 (gear) and from the same deck at commit ae6df8d (trapezoidal) through a copy of the configuration. The int1_step figures come from ``signoff sim signoff/legrim.toml int1_step --corner tt,slow_hot`` at commit ae6df8d and from a copy of the deck with ``.option method=gear`` added. int1_step holds no comparator and keeps its own reltol of 1e-5.
 
-   At tt the startup deck read 13 cycles to settle against 12, with out1_error_p1_mv 10.8 against 10.5, and the power deck 1.0199 mW against 1.0179 mW (``signoff sim signoff/legrim.toml startup --corner tt --samples 0`` and ``signoff sim signoff/legrim.toml power --corner tt`` at commit 132f2d5, against the decks of commit d9e761a through a copy of the configuration). The startup rows' mismatch samples at slow_cold and fast_hot were not rerun, and the first integrator's phase-1 common mode at fast_hot stands 0.63 mV over its row on the pending list.
+   At tt the startup deck read 13 cycles to settle against 12, with out1_error_p1_mv 10.8 against 10.5, and the power deck 1.0199 mW against 1.0179 mW (``signoff sim signoff/legrim.toml startup --corner tt --samples 0`` and ``signoff sim signoff/legrim.toml power --corner tt`` at commit 132f2d5, against the decks of commit d9e761a through a copy of the configuration). The startup rows' mismatch samples were not rerun at that commit. With legrim_ctrl in the deck and the merged extraction they were, and the phase-1 common mode is met (Output common mode at the end of phase 1).
 
    .. list-table::
       :header-rows: 1

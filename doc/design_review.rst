@@ -41,7 +41,7 @@ The plan was reviewed against the specification before design work, by working c
      - A sign-only search truncates, so the residual reaches a whole step, and 5 fF MIM units move the step by 25% over corners.
      - serious
      - The final magnitude is compared with its neighbour and the smaller drift is kept, units are 20 fF or more, and out of range is decided at magnitude 31.
-     - The trim search's unit tests (``tests/test_trim.py``). An offset of ±15.6 mV is trimmed to magnitude 31 within half a 0.5 mV step, so the search reports it as beyond full scale rather than out of range; ±20 mV is out of range at every step. The code sweep of the drawn DAC's extraction (``trim_cal_sweep``) runs at slow_cold and fast_hot. It reads 3.4% at slow_cold and 12.3% at fast_hot against 10%, which is on the pending list.
+     - The trim search's unit tests (``tests/test_trim.py``). An offset of ±15.6 mV is trimmed to magnitude 31 within half a 0.5 mV step, so the search reports it as beyond full scale rather than out of range; ±20 mV is out of range at every step. The code sweep of the drawn DAC's extraction (``trim_cal_sweep``) runs at slow_cold and fast_hot. It read 5.5% at slow_cold and 7.9% at fast_hot against 10% in the CI run at commit 8265807.
    * - 7
      - Input devices sized for flicker noise put about 2 pF on each summing node, so β falls to 0.56 and the slew current must also charge the Ahuja capacitor.
      - serious
@@ -101,7 +101,7 @@ The plan was reviewed against the specification before design work, by working c
      - With a power-up reset of 32 cycles or more, cycles 32 and 33 of a window counted from power-up are reset cycles, which add 1.2% of full scale to the error at x = +0.5.
      - minor
      - The 32 settling cycles are counted from the release of rst, whatever drives it.
-     - The bitstream post script finds the release in the logged rst and prints ``reset_cycles_in_window``, which the row ``bitstream_window_reset`` holds at zero at every corner. The model's matching window waits for the model.
+     - The bitstream post script finds the release in the logged rst and prints ``reset_cycles_in_window``, which the row ``bitstream_window_reset`` holds at zero at every corner. The model runs with the same release and window in the bitstream post script, and model_agreement held within 0.0078 of full scale in the CI run at commit 8265807.
    * - 19
      - At the trapezoidal rule and the default tolerances the loop's comparator decided against the sign of its input in up to a quarter of the cycles, on inputs of up to 0.49 V at fast_hot, and the integrators swung far past the ideal loop's ranges while the bitstream means still passed.
      - serious

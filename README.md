@@ -98,7 +98,7 @@ Every figure below comes from the CI run (`bash .ci/run` on a clean clone with a
 | first integrator output common mode against vcmr at the end of phase 1, cycle 40 after power-up | at most 30 | 29.664 | mV | fast_hot sample 4 | 2.4604 | 29.664 | met on the schematic |
 | first integrator output common mode against vcmr at the end of phase 2, cycle 40 after power-up | at most 30 | 21.661 | mV | slow_cold sample 4 | 1.4546 | 21.661 | met on the schematic |
 
-Both configurations ended SIGNOFF PASS. The planted Ahuja fault (capacitors tied to the opposite side's cascode source) fails ota1_phase_margin, the planted 31-cycle calibration window fails ctrl_bench, and the planted layout fault fails LVS of legrim_int1, in the same run. The drawn cell's own configuration passed DRC, LVS, the match of the project's extraction and the first OTA's phase margin on it (66.2° worst, at fast_hot). No decision in the 12 bitstream runs and the 2 input common-mode runs disagreed with the sign of the second integrator's output by more than 10 mV. The first integrator's output common mode at the end of phase 1 is met with 0.34 mV to spare at fast_hot sample 4. The stretch SNDR of 84 dB is missed, and the list in `signoff/pending` gives its reason and every part not yet built.
+Both configurations ended SIGNOFF PASS. The planted Ahuja fault (capacitors tied to the opposite side's cascode source) fails ota1_phase_margin, the planted 31-cycle calibration window fails ctrl_bench, and the planted layout fault fails LVS of legrim_int1, in the same run. The drawn cell's own configuration passed DRC, LVS, the match of the project's extraction and the first OTA's phase margin on it (66.2° worst, at fast_hot). No decision in the 12 bitstream runs and the 2 input common-mode runs disagreed with the sign of the second integrator's output by more than 10 mV. The second integrator's output stayed between -0.57 and +0.54 V differential at the strobe over those runs, inside the ideal loop's -0.61 to +0.61 V at x = ±0.5, and the first integrator's between -0.84 and +0.78 V. The first integrator's output common mode at the end of phase 1 is met with 0.34 mV to spare at fast_hot sample 4. The stretch SNDR of 84 dB is missed, and the list in `signoff/pending` gives its reason and every part not yet built.
 
 ## Drawn first integrator
 
