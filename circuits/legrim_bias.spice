@@ -4,7 +4,10 @@
 xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ two fingers of the ota1 tail, 10 ua
 xfilter ibias vbn vss sky130_fd_pr__res_high_po_1p41 l=40  $ about 10 kohm with the decoupling capacitor filters the input
 xdecapbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pf
-xsinkbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one tail finger, 5 ua
+* the load replica's sink works at about the tail's own vds, so cmfb1 settles on vbp.
+* with its drain on vbp it carried more than a tail finger and set stage 1 13 mv high at ff 85 c.
+xsinkbp tailbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one tail finger, 5 ua
+xsinkcascbp vbp vbn tailbp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lvt on vbn leaves about the tail's vds under it
 xsinkcp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one tail finger, 5 ua
 xsinkrep vrep vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one tail finger, 5 ua
 

@@ -47,6 +47,11 @@ xrt1mp top1m p2b vrep vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12
 xrb1mn bottom1m p2 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrb1mp bottom1m p2b vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* cmfb1 sits near vdd, where the transmission gates' nmos halves barely conduct, so the pmos halves
+* release their channel charge onto cmfb1 as phase 1 ends. A dummy gate of each kind takes it back.
+xdummy1n cmfb1 p1b cmfb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one switch's size for the charge of both
+xdummy1p cmfb1 p1 cmfb1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one switch's size for the charge of both
+
 * stage 2 cmfb
 xsense2p outp cmfb2 sky130_fd_pr__cap_mim_m3_1 w=10.46 l=10.46  $ 225 ff, keeps the sense ratio with the wider sinks
 xsense2m outm cmfb2 sky130_fd_pr__cap_mim_m3_1 w=10.46 l=10.46

@@ -220,12 +220,15 @@ def rows_of_ota():
                    for side in (left, right)]
         groups_n.append([(model, wf, l, ["p1", "p2"], left, options[0]),
                          (model, wf, l, ["p1", "p2"], right, options[1])])
+    # one dummy gate takes back the charge that both cmfb1 switches release as phase 1 ends
+    groups_n.append([(model, wf, l, ["p1b"], ["cmfb1", "cmfb1"], {})])
 
     model, wf, l, nf = fingers("cmfb_p")
     for left, right in SWITCH_LINES:
         options = [{"column_order": levels(side), "gate_order": ["p1b", "p2b"]} for side in (left, right)]
         groups_p.append([(model, wf, l, ["p1b", "p2b"], left, options[0]),
                          (model, wf, l, ["p1b", "p2b"], right, options[1])])
+    groups_p.append([(model, wf, l, ["p1"], ["cmfb1", "cmfb1"], {})])
 
     model, wf, l, nf = fingers("xpcascp")
     left = single("loadp", "s1p", "vcp", nf)
