@@ -86,9 +86,11 @@ xcopy sump summ vbn vdd 0 ota1_gate_copy
 * differential dc loop
 * the summing nodes reach the outputs only through capacitors, so a dc-only path holds each at vcmx
 * less a hundredth of the differential output, and offset cannot rail the outputs
-lsump sumdcp sump 1e15
+rsump sumdcp sumdrp 10meg
+lsump sumdrp sump 1e15
 bsump sumdcp 0 v=v(vcmx)-(v(outp)-v(outm))/100
-lsumm sumdcm summ 1e15
+rsumm sumdcm sumdrm 10meg
+lsumm sumdrm summ 1e15
 bsumm sumdcm 0 v=v(vcmx)+(v(outp)-v(outm))/100
 
 * cmfb sense nodes get their dc from the settled charge balance

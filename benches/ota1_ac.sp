@@ -87,9 +87,11 @@ xcopy sump summ vbn vdd 0 ota1_gate_copy
 * the summing nodes reach the outputs only through capacitors, so a dc-only path holds each where
 * cs1's charge balance puts it, vcmx less the input's departure from 0.8 v, less a hundredth of the
 * differential output, and offset cannot rail the outputs
-lsump sumdcp sump 1e15
+rsump sumdcp sumdrp 10meg
+lsump sumdrp sump 1e15
 bsump sumdcp 0 v=v(vcmx)-(xcm-0.8)-(v(outp)-v(outm))/100
-lsumm sumdcm summ 1e15
+rsumm sumdcm sumdrm 10meg
+lsumm sumdrm summ 1e15
 bsumm sumdcm 0 v=v(vcmx)-(xcm-0.8)+(v(outp)-v(outm))/100
 
 * cmfb sense nodes get their dc from the settled charge balance
@@ -102,7 +104,8 @@ bcmfb2 cmfbdc2 0 v=v(vbl)+(v(outp)+v(outm))/2-v(vcmr)
 .option rshunt=1e12
 
 * the operating point has a false solution with vcmx below ground, where the top-plate switches
-* conduct into the summing nodes' dc path, so the solver starts from vcmx near its level
+* conduct into the summing nodes' dc path. The 10 Mohm in that path cannot carry the vcmx branch's
+* current, so the false solution cannot hold, and the solver starts from vcmx near its level.
 .nodeset v(vcmx)=1
 
 .control
