@@ -338,4 +338,45 @@ The table gives every row of the specification and of the project's own configur
      - slow_cold sample 4
      - met
 
+Power at each corner
+--------------------
+
+The specification states power at the typical corner only. The table gives the power bench at every corner of the sign-off, with the modulator running at x = 0 (``signoff sim signoff/legrim.toml power --corner C --samples 0`` at commit b0cae2f, 98.6 cycles a run). Power is the mean over the run of each supply's current times its voltage, from vdd, vrefp and vrefn and the 10 µA bias input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - From vdd
+     - From the references
+     - From the bias input
+     - Total
+   * - tt, 27 °C
+     - 1.80 V
+     - 1.029 mW
+     - 0.008 mW
+     - 0.018 mW
+     - 1.055 mW
+   * - slow_cold, ss, -40 °C
+     - 1.62 V
+     - 0.854 mW
+     - 0.008 mW
+     - 0.016 mW
+     - 0.878 mW
+   * - slow_hot, ss, 85 °C
+     - 1.62 V
+     - 0.893 mW
+     - 0.008 mW
+     - 0.017 mW
+     - 0.918 mW
+   * - fast_hot, ff, 85 °C
+     - 1.98 V
+     - 1.216 mW
+     - 0.008 mW
+     - 0.020 mW
+     - 1.244 mW
+
+At fast_hot the macro draws 0.614 mA from vdd at 1.98 V, which an integration must size its supply for.
+
 The model's SNDR (-6 dBFS tone at 977 Hz, 65,536 cycles, 10 kHz band) read 82.72 dB at tt and 82.49 dB at fast_hot in single runs of ``signoff sim signoff/legrim.toml model_sndr`` at commit 6594ffa, against at least 80 dB. The control logic's rows were met by single runs of ctrl_bench, ctrl_reset and ctrl_flow: 0 failures, 0 unknown outputs, 0 route violations, 1.123 ns of setup slack at the slow corner and 0.136 ns of hold slack at the fast corner. The row of the first integrator's output common mode at the end of phase 1 read 29.66 mV against 30 mV at fast_hot sample 4 in the CI run at commit 8265807, with legrim_ctrl's reset release in the start-up bench.

@@ -45,6 +45,9 @@ Output common-mode offset at fast_hot
 CMFB charge injection
    The output common mode was 23 mV off at tt. The CMFB switches are now minimum-size 0.42 µm LVT transmission gates.
 
+False operating point of the loop-gain decks
+   After the phase-1 common-mode mend, ota1_ac at slow_cold and xcm = 0.85 read a loop gain below 1 in its phase-1 and frozen networks (``signoff sim signoff/legrim.toml ota1_ac --corner slow_cold --samples 0``). The dummy gates alone and the bias change alone each did the same. The operating point had vcmx at -0.49 V and the summing nodes at -0.54 V, the false solution that the deck's nodeset on vcmx had steered away from until then. Below ground the summing nodes turn on the NMOS halves of the off switches to vcmx, and the ideal source of each summing node's DC path then holds vcmx down. Each DC path of ota1_ac, ota2_ac and noise now has 10 MΩ in series, which cannot carry the vcmx branch's current, so that solution cannot hold. At 85 °C the leakage through the resistors moves the summing nodes by under 0.1 mV. ota1_ac then read 70.38° and 80.0 dB at slow_cold, 66.70° and 72.66 dB at fast_hot, 68.69° and 80.08 dB at tt and an input common-mode headroom of 0.0822 V at slow_cold (``signoff sim signoff/legrim.toml ota1_ac --corner C --samples 0`` in the working state after commit b0cae2f).
+
 Comparator and clock generator
 ------------------------------
 
@@ -341,7 +344,14 @@ Drift reads in ngspice measures
 
 
 Output common mode at the end of phase 1
-   In the CI run at commit 9592a0d the first integrator's output common mode at the end of phase 1, 40 cycles after power-up, read 30.63 mV from vcmr at fast_hot sample 4, against its 30 mV row. It read 29.76 mV in the run at commit 3c2a00e, before the clock generator's two-stage delay, and 30.07 mV with legrim_ctrl driving rst (``signoff sim signoff/legrim.toml startup --corner fast_hot,slow_cold --samples 6``). Without mismatch it is 17 mV at fast_hot, so the samples' spread rides on a systematic error at the end of phase 1. With the project's merged extraction, gear at reltol 5e-4 and legrim_ctrl's reset release in the deck it reads 29.66 mV at fast_hot sample 4 and 17.17 mV without mismatch (``signoff sim signoff/legrim.toml startup --corner fast_hot --samples 6``), so the row is met again, with 0.34 mV to spare. The systematic part is not mended yet.
+   In the CI run at commit 9592a0d the first integrator's output common mode at the end of phase 1, 40 cycles after power-up, read 30.63 mV from vcmr at fast_hot sample 4, against its 30 mV row. It read 29.76 mV in the run at commit 3c2a00e, before the clock generator's two-stage delay, and 30.07 mV with legrim_ctrl driving rst (``signoff sim signoff/legrim.toml startup --corner fast_hot,slow_cold --samples 6``). Without mismatch it is 17 mV at fast_hot, so the samples' spread rides on a systematic error at the end of phase 1. With the project's merged extraction, gear at reltol 5e-4 and legrim_ctrl's reset release in the deck it reads 29.66 mV at fast_hot sample 4 and 17.17 mV without mismatch (``signoff sim signoff/legrim.toml startup --corner fast_hot --samples 6``), so the row is met again, with 0.34 mV to spare.
+
+   The waveforms of the fast_hot run without mismatch (the startup deck with the inner nodes written out, on the merged extraction at commit f28fe2f) showed two causes. At the end of phase 1 stage 1 sat 21 mV above vrep, so the drivers carried less than the replica current, cmfb2 settled 12 mV below vbl and the output common mode 17 mV below vcmr. cmfb1 sat 13.9 mV above vbp, because the load replica's sink in legrim_bias had its drain on vbp at 1.6 V while the tail works at 0.3 V, so it carried more current than a tail finger and the loads needed a higher gate than vbp. The stage-1 CMFB turns that difference into the same offset of stage 1 against vrep. At the end of phase 2 stage 1 sat 13 mV lower than at the end of phase 1. cmfb1 is near vdd, where the NMOS halves of the refresh switches barely conduct, so the PMOS halves release their channel charge onto cmfb1 as phase 1 ends, and the charge on the 50 fF sense capacitors moves stage 1 down for the whole of phase 2. On the schematic integrator the step was 25 mV.
+
+   The load replica's sink now sits under an LVT cascode on vbn, which leaves it near the tail's Vds, and cmfb1 settles within 0.5 mV of vbp at fast_hot. A dummy transmission gate of one switch's size, clocked in antiphase, sits on cmfb1 of each amplifier and takes the charge back. On the schematic integrator one dummy moved stage 1 at the end of phase 2 up by 14.8 mV and two by 29.5 mV against a step of 25 mV, and on the extraction one dummy leaves the two phases within 4 mV of each other. Doubled stage-1 CMFB capacitors halved the step as well but cost 3.3° of phase margin at fast_hot, so they were not kept. Without mismatch the output common mode now reads 6.60 and 6.41 mV at fast_hot, 1.25 and 0.51 mV at slow_cold, and with 6 samples at most 13.93 mV (phase 1) and 16.21 mV (phase 2) at fast_hot and 9.75 and 10.87 mV at slow_cold (``signoff sim signoff/legrim.toml startup --corner fast_hot --samples 6`` and the same at slow_cold, at commit b0cae2f). The 6 to 7 mV left at fast_hot is mostly vcmr itself, which steps by 3.9 mV between the phases on the extraction, through 12.5 fF of coupling to the p1 wiring against its 100 kΩ source and 5 pF.
+
+Load replica cascode on vcmx
+   The first cascode for the load replica's sink was a copy of an input finger with its gate on vcmx, which reproduces the tail's Vds exactly. At slow_cold the startup deck on the extraction then read 41 cycles, with vcmx at 0.45 V and the OTA1 tail at 0 V (``signoff sim signoff/legrim.toml startup --corner slow_cold --samples 0`` on that change). vcmx takes its current from a source on vbp, and vbp then took its own current through a device gated by vcmx, which made a second stable state with both low. The cascode now sits on vbn, which comes straight from ibias.
 
 Sign-off run time
    The sign-off run simulates more cycles than the plan's 11,000 modulator-cycle equivalents. Three changes were made to the trim bench, which holds most of them. The first (commit eeecac2) ran each sample as one transient at 27 °C for the whole search, with the code changed between reads in ngspice's pipe mode, and one transient at each of -40 and 85 °C with the supply stepped between two reads. The second (commit aafc63a) cut the reset hold before the first read from 24 to 8 cycles once start-up was mended. With both, the CI run at commit 3c2a00e simulated 494 first-integrator cycles a sample and about 12,700 equivalents in all. The third (commit 7599455) shortened each read's slot from 47 to 45 cycles with 2-cycle freezes and the atest read 0.65 µs into each freeze, which gave 474 cycles a sample and the same trim codes and residuals within 0.01 mV at tt on the schematic integrator. The CI run at commit 9592a0d then simulated about 12,700 equivalents by each bench's cycles_simulated, with the clock generator's ten cycles a run counted from its deck: the bitstream rows 4,144, the trim rows 7,374 and the rest about 1,170. The rest is set by the specification and the plan: six or more reads a search, two temperatures that cannot share a transient, 14 bitstream runs of 296 cycles and, with legrim_ctrl driving rst, 30 more cycles a bitstream run for its power-up reset.
@@ -531,10 +541,15 @@ Reset release after power-up under mismatch
 
    In reset the offset unbalances stage 1 by 0.4 to 0.66 V in these samples, so the second-stage drivers carry unequal currents into the reset switch between the outputs, which still leaves them up to 0.34 V apart at slow_cold, and the output CMFB holds the common mode in that state. At the release the loop closes through Ci1, stage 1 comes back to balance within a phase, cmfb2 moves by 27 and 67 mV, and the output common mode falls by 47 and 108 mV. The summing nodes have no DC path after the release, so Ci1 carries the fall onto them (-51 and -94 mV), which takes 39 and 78 mV off the tail, the same coupling as in the start-up limit cycle at fast_hot above. The common modes then recover over several cycles. The step grows with the imbalance in reset: slow_cold sample 1, with 224 mV of stage-1 imbalance, stepped by 13 mV. The circuits are not changed, and the kick is on the pending list.
 
+   After the phase-1 common-mode mend (commit b0cae2f), 5 of 12 samples read 34 or 35 settle_cycles, fast_hot sample 4 and slow_cold samples 1, 3, 4, 5 and 6 (``signoff sim signoff/legrim.toml startup --corner fast_hot --samples 6`` and the same at slow_cold). Every other sample settled in 7 to 10 cycles.
+
 Layout of the first integrator
 ------------------------------
 
 The entries below come from DRC and LVS runs of each drawn cell through scratch configurations of kind analog (``signoff run ... --only drc,lvs`` and ``signoff extract``) while the cells were drawn.
+
+Systematic offset of the drawn core
+   In a CI run before the merged extraction, the offsets before trim of the six tt samples were 2.54, 3.74, 5.47, 2.16 and 1.33 mV with trim codes -5, -7, -11, -4 and -3, and 0.43 mV with code +1, a mean about three standard errors from zero, which pointed at an asymmetry of the drawn core. Without mismatch at tt the offset before trim reads 0.0004 mV on the schematic integrator (``signoff sim signoff/legrim.toml trim --corner tt --schematic --samples 0`` at commit f28fe2f), 0.0609 mV on the merged extraction at commit 734174d and 0.0502 mV on the extraction at commit b0cae2f (the same command without ``--schematic``). The drawn core adds 0.05 mV, a tenth of the 0.5 mV for which the layout would be mended, so the layout is unchanged. In the CI run at commit 8265807 the six tt samples on the merged extraction took codes +3, -13, +1, +2, -3 and -2, offsets of both signs with a median of 0.19 mV. The row offset_untrimmed_systematic reports the figure without mismatch in every sign-off run.
 
 Dummy fingers counted as devices
    LVS found one NMOS too many in legrim_ota1. A dummy finger with source and drain on the tail but its gate on vss is not a shorted dummy. Every dummy now has its gate, source and drain on one net, which netgen drops.
