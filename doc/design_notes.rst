@@ -348,7 +348,7 @@ Output common mode at the end of phase 1
 
    The waveforms of the fast_hot run without mismatch (the startup deck with the inner nodes written out, on the merged extraction at commit f28fe2f) showed two causes. At the end of phase 1 stage 1 sat 21 mV above vrep, so the drivers carried less than the replica current, cmfb2 settled 12 mV below vbl and the output common mode 17 mV below vcmr. cmfb1 sat 13.9 mV above vbp, because the load replica's sink in legrim_bias had its drain on vbp at 1.6 V while the tail works at 0.3 V, so it carried more current than a tail finger and the loads needed a higher gate than vbp. The stage-1 CMFB turns that difference into the same offset of stage 1 against vrep. At the end of phase 2 stage 1 sat 13 mV lower than at the end of phase 1. cmfb1 is near vdd, where the NMOS halves of the refresh switches barely conduct, so the PMOS halves release their channel charge onto cmfb1 as phase 1 ends, and the charge on the 50 fF sense capacitors moves stage 1 down for the whole of phase 2. On the schematic integrator the step was 25 mV.
 
-   The load replica's sink now sits under an LVT cascode on vbn, which leaves it near the tail's Vds, and cmfb1 settles within 0.5 mV of vbp at fast_hot. A dummy transmission gate of one switch's size, clocked in antiphase, sits on cmfb1 of each amplifier and takes the charge back. On the schematic integrator one dummy moved stage 1 at the end of phase 2 up by 14.8 mV and two by 29.5 mV against a step of 25 mV, and on the extraction one dummy leaves the two phases within 4 mV of each other. Doubled stage-1 CMFB capacitors halved the step as well but cost 3.3° of phase margin at fast_hot, so they were not kept. Without mismatch the output common mode now reads 6.60 and 6.41 mV at fast_hot, 1.25 and 0.51 mV at slow_cold, and with 6 samples at most 13.93 mV (phase 1) and 16.21 mV (phase 2) at fast_hot and 9.75 and 10.87 mV at slow_cold (``signoff sim signoff/legrim.toml startup --corner fast_hot --samples 6`` and the same at slow_cold, at commit b0cae2f). The 6 to 7 mV left at fast_hot is mostly vcmr itself, which steps by 3.9 mV between the phases on the extraction, through 12.5 fF of coupling to the p1 wiring against its 100 kΩ source and 5 pF.
+   The load replica's sink now sits under an LVT cascode on vbn, which leaves it near the tail's Vds, and cmfb1 settles within 0.5 mV of vbp at fast_hot. A dummy transmission gate of one switch's size, clocked in antiphase, sits on cmfb1 of each amplifier and takes the charge back. On the schematic integrator one dummy moved stage 1 at the end of phase 2 up by 14.8 mV and two by 29.5 mV against a step of 25 mV, and on the extraction one dummy leaves the two phases within 4 mV of each other. Doubled stage-1 CMFB capacitors halved the step as well but cost 3.3° of phase margin at fast_hot, so they were not kept. Without mismatch the output common mode now reads 6.60 and 6.41 mV at fast_hot, 1.25 and 0.51 mV at slow_cold, and with 6 samples at most 13.93 mV (phase 1) and 16.21 mV (phase 2) at fast_hot and 9.75 and 10.87 mV at slow_cold (``signoff sim signoff/legrim.toml startup --corner fast_hot --samples 6`` and the same at slow_cold, at commit b0cae2f). Of the 6 to 7 mV left at fast_hot, 3.9 mV was vcmr itself, which stepped by that much between the phases on the extraction. Its met3 climber to the amplifier ran beside the p1 climber, 11 of the 12.5 fF from vcmr to p1, against vcmr's 100 kΩ source and 5 pF. vcmr now climbs between p1 and p1b, which couple 12.5 and 13.1 fF to it and swing in opposite directions, and the step fell to 0.3 mV. The output common mode then read 3.51 mV at the end of phase 1 and 6.48 mV at the end of phase 2 at fast_hot without mismatch (the startup deck with the inner nodes written out, on that layout). The rest is stage 1 sitting 4 mV above vrep in phase 2, where the dummy takes back slightly more than the switches release, and cmfb2 settling 2.4 mV below vbl.
 
 Load replica cascode on vcmx
    The first cascode for the load replica's sink was a copy of an input finger with its gate on vcmx, which reproduces the tail's Vds exactly. At slow_cold the startup deck on the extraction then read 41 cycles, with vcmx at 0.45 V and the OTA1 tail at 0 V (``signoff sim signoff/legrim.toml startup --corner slow_cold --samples 0`` on that change). vcmx takes its current from a source on vbp, and vbp then took its own current through a device gated by vcmx, which made a second stable state with both low. The cascode now sits on vbn, which comes straight from ibias.

@@ -43,8 +43,9 @@ OTA_GAP = 4.0           # switch rows to the amplifier, where the outputs turn i
 # amplifier spines tapped on met5, at these heights in the amplifier, 3.2 um apart or more
 OTA_TAPS = {"vcn": 55.9, "p2": 60.5, "p1": 64.5, "vrep": 68.0, "vbp": 71.5, "vcmr": 75.0,
             "vbl": 78.5, "p2b": 82.0, "p1b": 85.5, "vcp": 95.2}
-# nets that climb from the switch rows' pin lines to the amplifier, outside the main array
-CLIMBERS = ["vcmr", "p1", "p1b", "p2", "p2b"]
+# nets that climb from the switch rows' pin lines to the amplifier, outside the main array;
+# vcmr climbs between p1 and p1b, so their edges cancel on it
+CLIMBERS = ["p1", "vcmr", "p1b", "p2", "p2b"]
 CLIMB_PITCH = 1.0
 
 
