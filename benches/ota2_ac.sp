@@ -72,9 +72,11 @@ xcopy sump summ vbn vdd 0 ota2_gate_copy
 * the summing nodes reach the outputs only through capacitors, so a dc-only path holds each at vcmx
 * less a hundredth of the differential output, and offset cannot rail the outputs
 lsump sumdcp sump 1e15
-bsump sumdcp 0 v=v(vcmx)-(v(outp)-v(outm))/100
+bsump sumdcp 0 v=v(vcmx)-(v(outp)-v(outm)-v(swing))/100
 lsumm sumdcm summ 1e15
-bsumm sumdcm 0 v=v(vcmx)+(v(outp)-v(outm))/100
+bsumm sumdcm 0 v=v(vcmx)+(v(outp)-v(outm)-v(swing))/100
+* the dc loop holds the differential output near v(swing), which only the swing sweep moves
+vswing swing 0 0
 
 * cmfb sense nodes get their dc from the settled charge balance
 lcmfb1 cmfbdc1 xint2.cmfb1 1e15
@@ -134,6 +136,16 @@ let vsum = v(sump) - v(summ)
 let vgate = v(gatep) - v(gatem)
 let vout = v(outp) - v(outm)
 wrdata ota2_frozen.txt vsum vgate vout
+
+* output swing, the dc loop stepped across the differential output
+alterparam phase1_on = 0
+alterparam phase2_on = 1
+alterparam frozen_on = 0
+reset
+dc vswing -2.4 2.4 0.02
+let vgate = v(gatep) - v(gatem)
+let vout = v(outp) - v(outm)
+wrdata ota2_swing.txt vgate vout
 
 * simulator cpu time
 shell python3 $ROOT/legrim/cpu.py deck

@@ -143,14 +143,19 @@ def check_decisions(path, vdd, deadband=DEADBAND_V, settle=SETTLE_CYCLES, measur
 
 
 def model_mean(folder, path, xin, vdd):
-    """Fit the model at the run's corner and run it with the transistor run's reset and window."""
+    """Fit the model at the run's corner and run it with the transistor run's reset and window.
+
+    Returns its bitstream mean, the fit and the range of each state at the strobe in the window (V).
+    """
     time, record = read_record(path)
     release = release_time(time, record["rst"], vdd / 2, clock_period(time, record["clk"], vdd / 2))
     fit = model.fit_from_environment(os.path.join(folder, "model"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    bits, _ = model.run(fit.parameters, os.path.join(folder, "model"), MEASURED_CYCLES, settle=SETTLE_CYCLES,
-                        x=xin, release=release, seed=seed, name="bitstream")
-    return bitstream_mean(bits), fit
+    bits, _, states = model.run(fit.parameters, os.path.join(folder, "model"), MEASURED_CYCLES, settle=SETTLE_CYCLES,
+                                x=xin, release=release, seed=seed, name="bitstream", with_states=True)
+    window = states[SETTLE_CYCLES:SETTLE_CYCLES + MEASURED_CYCLES]
+    ranges = {name: (float(np.min(window[:, k])), float(np.max(window[:, k]))) for k, name in enumerate(("o1", "o2"))}
+    return bitstream_mean(bits), fit, ranges
 
 
 def main():
@@ -177,13 +182,16 @@ def main():
 
     # a model that cannot be fitted leaves model_difference unprinted, so only its own row fails
     try:
-        modelled, fit = model_mean(folder, path, xin, vdd)
+        modelled, fit, model_ranges = model_mean(folder, path, xin, vdd)
     except (model.ModelError, BitstreamError, OSError, ValueError) as error:
         print(f"bitstream: no model comparison: {error}", file=sys.stderr)
     else:
         print("\n".join(model.report(fit)))
         print(f"model_bitstream_mean = {modelled:.6f}")
         print(f"model_difference = {abs(modelled - mean):.6f}")
+        for name, (low, high) in model_ranges.items():
+            print(f"model_{name}_min_v = {low:.4f}")
+            print(f"model_{name}_max_v = {high:.4f}")
 
     # the model's fits are simulations of their own, so the post's time counts
     print(f"post_cpu_seconds = {cpu.own_seconds():.2f}")

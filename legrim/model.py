@@ -61,21 +61,23 @@ class Parameters:
     ota1_offset_v: float = 0.0
     ota1_noise_inband_v: float = 8.0e-6
     ota1_noise_white_v_rthz: float = 10.0e-9
+    ota1_swing_v: float = 1.1
     ota2_dc_gain_db: float = 66.0
     ota2_loop_ugf_hz: float = 25.0e6
     ota2_beta: float = 0.6
     ota2_phase_margin_deg: float = 60.0
     ota2_slew_v_per_us: float = 8.0
     ota2_offset_v: float = 0.0
+    ota2_swing_v: float = 1.1
     comparator_offset_v: float = 0.0
     trim_step_v: float = NOMINAL_TRIM_STEP
 
     @classmethod
     def ideal(cls):
-        # values that drive every error term of the model to exactly zero
+        # values that drive every error term of the model to exactly zero, with unlimited swing
         return cls(cs1_f=1e300, ota1_dc_gain_db=1e6, ota1_loop_ugf_hz=1e300, ota1_slew_v_per_us=1e300,
-                   ota1_noise_inband_v=0.0, ota1_noise_white_v_rthz=0.0, ota2_dc_gain_db=1e6,
-                   ota2_loop_ugf_hz=1e300, ota2_slew_v_per_us=1e300)
+                   ota1_noise_inband_v=0.0, ota1_noise_white_v_rthz=0.0, ota1_swing_v=1e300, ota2_dc_gain_db=1e6,
+                   ota2_loop_ugf_hz=1e300, ota2_slew_v_per_us=1e300, ota2_swing_v=1e300)
 
     def write(self, path):
         lines = []
@@ -230,6 +232,47 @@ def step_slew(path):
     return rates
 
 
+def output_swing(path):
+    """Differential output (V) on each side at which the amplifier's incremental gain falls to half its centre value.
+
+    The record is the dc sweep's wrdata of the differential gate and output voltages.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 4 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: not a sweep of the gate and output voltages")
+    if np.any(data[:, 0] != data[:, 2]) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"{path}: the sweep columns differ or do not increase")
+    gate, output = data[:, 1], data[:, 3]
+    if np.any(np.diff(gate) <= 0):
+        raise ModelError(f"{path}: the gate voltage does not rise with the sweep, so the loop is not negative feedback")
+
+    gain = np.diff(output) / np.diff(gate)
+    middle = (output[1:] + output[:-1]) / 2
+    crossing = np.nonzero((middle[:-1] < 0) & (middle[1:] >= 0))[0]
+    if crossing.size != 1:
+        raise ModelError(f"{path}: the output rises through zero {crossing.size} times, once expected")
+    centre = int(crossing[0]) + 1
+    share = -middle[centre - 1] / (middle[centre] - middle[centre - 1])
+    half = (gain[centre - 1] + share * (gain[centre] - gain[centre - 1])) / 2
+    if half <= 0:
+        raise ModelError(f"{path}: the gain at the centre is not positive")
+
+    sides = []
+    for step in (1, -1):
+        outward = np.arange(centre, len(gain)) if step == 1 else np.arange(centre - 1, -1, -1)
+        below = outward[gain[outward] < half]
+        if below.size == 0 or below[0] == outward[0]:
+            raise ModelError(f"{path}: the gain does not fall to half its centre value inside the sweep")
+        k = below[0]
+        share = (gain[k - step] - half) / (gain[k - step] - gain[k])
+        sides.append(middle[k - step] + share * (middle[k] - middle[k - step]))
+    high, low = sides
+    return low, high
+
+
 def loop_figures(folder, filename):
     try:
         return loopgain.figures(*loopgain.read_wrdata(folder / filename))
@@ -253,8 +296,10 @@ def fit(folder, header, netlist, temp_c, xcm=None):
     # amplifiers in their own networks
     log1 = simulate(folder, "ota1_ac", compose(BENCHES / "ota1_ac.sp", header, netlist, params))
     ota1 = loop_figures(folder, "ota1_phase2.txt")
+    swing1 = output_swing(folder / "ota1_swing.txt")
     log2 = simulate(folder, "ota2_ac", compose(BENCHES / "ota2_ac.sp", header, netlist))
     ota2 = loop_figures(folder, "ota2_phase2.txt")
+    swing2 = output_swing(folder / "ota2_swing.txt")
 
     # noise estimate
     simulate(folder, "noise", compose(BENCHES / "noise.sp", header, netlist))
@@ -275,6 +320,7 @@ def fit(folder, header, netlist, temp_c, xcm=None):
     notes.append("trim step is the nominal 0.5 mV, no code sweep was run")
     notes.append("comparator offset is taken as zero, since a corner without mismatch has none")
     notes.append("noise is an estimate from .noise of the phase-2 network plus kT/C")
+    notes.append("swing is the smaller side of the differential output at which the dc gain falls to half its centre value")
 
     parameters = Parameters(
         temperature_c=temp_c,
@@ -288,18 +334,22 @@ def fit(folder, header, netlist, temp_c, xcm=None):
         ota1_offset_v=ota_offset(printed("output_offset_v", log1), ota1["dc_gain_db"]),
         ota1_noise_inband_v=estimate["inband"],
         ota1_noise_white_v_rthz=parts["noise_ota_white_vrthz"],
+        ota1_swing_v=min(-swing1[0], swing1[1]),
         ota2_dc_gain_db=ota2["dc_gain_db"],
         ota2_loop_ugf_hz=ota2["ugf_hz"],
         ota2_beta=ota2["beta"],
         ota2_phase_margin_deg=ota2["phase_margin_deg"],
         ota2_slew_v_per_us=slew2,
         ota2_offset_v=ota_offset(printed("output_offset_v", log2), ota2["dc_gain_db"]),
+        ota2_swing_v=min(-swing2[0], swing2[1]),
         comparator_offset_v=0.0,
         trim_step_v=NOMINAL_TRIM_STEP,
     )
     parameters.write(folder / "legrim_model.params")
     figures = {"noise_estimate_uv": estimate["total"] * 1e6,
-               "model_noise_inband_uv": parameters.noise_inband_v() * 1e6}
+               "model_noise_inband_uv": parameters.noise_inband_v() * 1e6,
+               "ota1_swing_negative_v": swing1[0], "ota1_swing_positive_v": swing1[1],
+               "ota2_swing_negative_v": swing2[0], "ota2_swing_positive_v": swing2[1]}
     return Fit(parameters, notes, figures, cycles)
 
 
@@ -339,18 +389,25 @@ def compile_model(folder):
 
 
 def run(parameters, folder, length, settle=0, x=0.0, amplitude=0.0, tone_bin=0, record=None,
-        release=RESET_CYCLES * PERIOD, seed=1, trim_code=0, cal=False, name="model"):
-    """Host samples of dout (1 or 0) from the first falling clock edge after the release of rst."""
+        release=RESET_CYCLES * PERIOD, seed=1, trim_code=0, cal=False, name="model", with_states=False):
+    """Host samples of dout (1 or 0) from the first falling clock edge after the release of rst.
+
+    with_states adds each integrator's differential output (V) held at the strobe of each decision.
+    """
     folder = Path(folder)
     program = compile_model(folder)
     parameter_file = folder / f"{name}.params"
     out_file = folder / f"{name}.bits"
+    states_file = folder / f"{name}.states"
     parameters.write(parameter_file)
     cycles = math.ceil(release / PERIOD) + settle + length + 1
     arguments = [f"+params={parameter_file}", f"+out={out_file}", f"+x={float(x)!r}",
                  f"+amplitude={float(amplitude)!r}", f"+tone_bin={int(tone_bin):d}",
                  f"+record={int(record or length):d}", f"+seed={int(seed):d}", f"+cycles={cycles:d}",
                  f"+release_ns={float(release) * 1e9!r}", f"+trim={int(trim_code):d}", f"+cal={int(cal)}"]
+    if with_states:
+        states_file.unlink(missing_ok=True)
+        arguments.append(f"+states={states_file}")
     done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, capture_output=True, text=True)
     if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
         raise ModelError(f"vvp failed: {(done.stdout + done.stderr).strip()[-500:]}")
@@ -368,7 +425,15 @@ def run(parameters, folder, length, settle=0, x=0.0, amplitude=0.0, tone_bin=0, 
     bits = bits[start:start + settle + length]
     if bits.size < settle + length:
         raise ModelError(f"model gave {bits.size} samples after the release, {settle + length} needed")
-    return bits, cycles
+    if not with_states:
+        return bits, cycles
+    try:
+        states = np.loadtxt(states_file, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {states_file}: {error}") from None
+    if states.shape != (len(samples), 2) or not np.all(np.isfinite(states)):
+        raise ModelError(f"{states_file}: not one pair of states for each sample")
+    return bits, cycles, FULL_SCALE * states[start:start + settle + length]
 
 
 # trim on the model

@@ -29,12 +29,14 @@ module legrim_modulator_model (
   real ota1_offset_v = 0.0;
   real ota1_noise_inband_v = 8.0e-6;
   real ota1_noise_white_v_rthz = 10.0e-9;
+  real ota1_swing_v = 1.1;
   real ota2_dc_gain_db = 66.0;
   real ota2_loop_ugf_hz = 25.0e6;
   real ota2_beta = 0.6;
   real ota2_phase_margin_deg = 60.0;
   real ota2_slew_v_per_us = 8.0;
   real ota2_offset_v = 0.0;
+  real ota2_swing_v = 1.1;
   real comparator_offset_v = 0.0;
   real trim_step_v = 0.5e-3;
 
@@ -46,11 +48,13 @@ module legrim_modulator_model (
   integer seed = 1;
   string parameter_file;
   string out_file;
+  string states_file;
   integer out = 0;
+  integer states = 0;
 
   // derived, all in full-scale units
   real gain1, gain2, inverse_gain1, inverse_gain2;
-  real omega1, omega2, slew1, slew2;
+  real omega1, omega2, slew1, slew2, swing1, swing2;
   real ktc_sigma, ota1_sigma;
   real ota1_offset, ota2_offset, comparator_offset, trim_step;
 
@@ -84,12 +88,14 @@ module legrim_modulator_model (
           else if (key == "ota1_offset_v") ota1_offset_v = value;
           else if (key == "ota1_noise_inband_v") ota1_noise_inband_v = value;
           else if (key == "ota1_noise_white_v_rthz") ota1_noise_white_v_rthz = value;
+          else if (key == "ota1_swing_v") ota1_swing_v = value;
           else if (key == "ota2_dc_gain_db") ota2_dc_gain_db = value;
           else if (key == "ota2_loop_ugf_hz") ota2_loop_ugf_hz = value;
           else if (key == "ota2_beta") ota2_beta = value;
           else if (key == "ota2_phase_margin_deg") ota2_phase_margin_deg = value;
           else if (key == "ota2_slew_v_per_us") ota2_slew_v_per_us = value;
           else if (key == "ota2_offset_v") ota2_offset_v = value;
+          else if (key == "ota2_swing_v") ota2_swing_v = value;
           else if (key == "comparator_offset_v") comparator_offset_v = value;
           else if (key == "trim_step_v") trim_step_v = value;
           else $fatal(1, "legrim_modulator_model: unknown parameter %s in %s", key, path);
@@ -139,6 +145,12 @@ module legrim_modulator_model (
     return step - direction * (slew / omega) * linear_error(omega, margin_deg, t - slewing);
   endfunction
 
+  function automatic real clip(real value, real bound);
+    if (value > bound) return bound;
+    if (value < -bound) return -bound;
+    return value;
+  endfunction
+
   function automatic real trim_code();
     return (trim[5] ? -1.0 : 1.0) * trim[4:0];
   endfunction
@@ -154,6 +166,10 @@ module legrim_modulator_model (
       out = $fopen(out_file, "w");
       if (out == 0) $fatal(1, "legrim_modulator_model: cannot write %s", out_file);
     end
+    if ($value$plusargs("states=%s", states_file)) begin
+      states = $fopen(states_file, "w");
+      if (states == 0) $fatal(1, "legrim_modulator_model: cannot write %s", states_file);
+    end
 
     // closed-loop gain 1/(1 + 1/(A beta)), and the leak of a1/A a cycle on the held output
     inverse_gain1 = 10.0 ** (-ota1_dc_gain_db / 20.0);
@@ -165,6 +181,8 @@ module legrim_modulator_model (
     omega2 = 2.0 * PI * ota2_loop_ugf_hz;
     slew1 = ota1_slew_v_per_us * 1.0e6 / FULL_SCALE;
     slew2 = ota2_slew_v_per_us * 1.0e6 / FULL_SCALE;
+    swing1 = ota1_swing_v / FULL_SCALE;
+    swing2 = ota2_swing_v / FULL_SCALE;
 
     // kT/C of one phase on both sides; the ota's flicker is drawn white with the in-band power
     // of the estimate, since only its in-band total reaches the figures
@@ -191,6 +209,8 @@ module legrim_modulator_model (
   always @(negedge clk) begin
     real feedback, drive1, drive2, step1, step2;
     if (out != 0) $fwrite(out, "%0d %0d\n", rst, dout);
+    // the states held at the strobe that made dout
+    if (states != 0) $fwrite(states, "%.9g %.9g\n", first, second);
     if (en) begin
       // phase 1 samples
       input_sample = cal ? 0.0 : x + amplitude * $sin(2.0 * PI * tone_bin * cycle / record);
@@ -205,8 +225,9 @@ module legrim_modulator_model (
       drive2 = first_sample + ota2_offset - feedback;
       step1 = gain1 * A1 * (drive1 - first * inverse_gain1);
       step2 = gain2 * A2 * (drive2 - second * inverse_gain2);
-      first = first + settled(step1, omega1, ota1_phase_margin_deg, slew1, phase_time_s);
-      second = second + settled(step2, omega2, ota2_phase_margin_deg, slew2, phase_time_s);
+      // each output stops at its amplifier's swing, a hard clip of the state
+      first = clip(first + settled(step1, omega1, ota1_phase_margin_deg, slew1, phase_time_s), swing1);
+      second = clip(second + settled(step2, omega2, ota2_phase_margin_deg, slew2, phase_time_s), swing2);
 
       cycle = cycle + 1;
     end

@@ -192,3 +192,68 @@ def test_compose_drops_cell_includes_and_renames_extracted_nodes(tmp_path):
     assert f".include {model.ROOT / 'benches' / 'loads.spice'}" in text
     assert "v(xint1.xota_s1p)" in text
     assert text.rstrip().endswith(".param xcm=0.75\n.end")
+
+
+CASES = model.ROOT / "tests" / "cases"
+
+
+def test_output_swing_reads_a_known_transfer(tmp_path):
+    low, high = model.output_swing(CASES / "ota_swing_tanh.txt")
+    assert low == pytest.approx(-0.9 / math.sqrt(2), rel=2e-3)
+    assert high == pytest.approx(1.2 / math.sqrt(2), rel=2e-3)
+
+    # twice the output is twice the swing, and the gate's scale does not enter
+    data = np.loadtxt(CASES / "ota_swing_tanh.txt")
+    np.savetxt(tmp_path / "double.txt", data * [1, 1, 1, 2])
+    assert model.output_swing(tmp_path / "double.txt") == pytest.approx((2 * low, 2 * high))
+    np.savetxt(tmp_path / "gate.txt", data * [1, 3, 1, 1])
+    assert model.output_swing(tmp_path / "gate.txt") == pytest.approx((low, high))
+
+
+def test_output_swing_refuses_a_bad_sweep(tmp_path):
+    data = np.loadtxt(CASES / "ota_swing_tanh.txt")
+    cases = {"columns.txt": data[:, :3], "inverted.txt": data * [1, 1, 1, -1],
+             "linear.txt": np.column_stack([data[:, :3], 5000 * data[:, 1]])}
+    for name, values in cases.items():
+        np.savetxt(tmp_path / name, values)
+    with_nan = data.copy()
+    with_nan[100, 3] = np.nan
+    np.savetxt(tmp_path / "nan.txt", with_nan)
+    lines = (CASES / "ota_swing_tanh.txt").read_text().splitlines()
+    (tmp_path / "text.txt").write_text("\n".join(lines[:50] + ["-1.0 -2.0 -1.0 rail"] + lines[50:]) + "\n")
+    for name in [*cases, "nan.txt", "text.txt", "absent.txt"]:
+        with pytest.raises(model.ModelError):
+            model.output_swing(tmp_path / name)
+
+
+def ideal_states(x, a1=0.4, a2=0.5):
+    first = second = 0.0
+    states = []
+    for value in x:
+        decision = 1.0 if second >= 0 else -1.0
+        states.append((first, second))
+        second += a2 * (first - decision)
+        first += a1 * (value - decision)
+    return model.FULL_SCALE * np.array(states)
+
+
+def test_ideal_model_states_are_the_ideal_loops(tmp_path):
+    assert model.Parameters.ideal().ota1_swing_v >= 1e300 and model.Parameters.ideal().ota2_swing_v >= 1e300
+    bits, _, states = model.run(model.Parameters.ideal(), tmp_path, 256, settle=32, x=0.8, with_states=True)
+    assert np.array_equal(2 * bits - 1, sndr.ideal_loop(np.full(288, 0.8)))
+    assert np.allclose(states, ideal_states(np.full(288, 0.8)), rtol=0, atol=1e-9)
+    # the ideal loop's second integrator reaches 1.28 FS at x = 0.8
+    assert np.max(states[:, 1]) == pytest.approx(1.28 * model.FULL_SCALE)
+
+
+def test_swing_limits_each_state(tmp_path):
+    unlimited = np.max(ideal_states(np.full(288, 0.8)), axis=0)
+    assert unlimited == pytest.approx([1.36 * model.FULL_SCALE, 1.28 * model.FULL_SCALE])
+    for swings in ((0.96, 1e300), (1e300, 0.8)):
+        parameters = noiseless(ota1_swing_v=swings[0], ota2_swing_v=swings[1])
+        bits, _, states = model.run(parameters, tmp_path, 256, settle=32, x=0.8, with_states=True)
+        reached = np.max(np.abs(states), axis=0)
+        for k, swing in enumerate(swings):
+            if swing < 1e300:
+                assert reached[k] == pytest.approx(swing, abs=1e-9)
+        assert not np.array_equal(2 * bits - 1, sndr.ideal_loop(np.full(288, 0.8)))
