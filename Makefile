@@ -6,7 +6,8 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup layout cosim picture bitstream test pytest signoff sim spectrum crossings curves atest_hold clean
+.PHONY: setup layout cosim picture bitstream test pytest signoff sim spectrum crossings curves atest_hold \
+  swing_states sndr_curve clean
 
 setup: build/.setup
 
@@ -105,6 +106,24 @@ curves: setup
 	mkdir -p build/curves
 	$(PYTHON) -m legrim.curves loopgain $(OTA1_RUNS) --out build/curves/ota1_loop_gain.png
 	$(PYTHON) -m legrim.curves trim $(TRIM_RUNS) --out build/curves/trim_residual.png
+
+# integrator states at the strobe, one transistor bitstream run at x = 0.8 beside the model fitted in its post
+# fast_hot is where the states swing most; xcm is set so that the input common-mode rows add no runs
+swing_states: setup layout cosim
+	@echo "bitstream at fast_hot, x = 0.8: about 320 modulator cycles, 14 CPU-minutes on one core; run in build/swing_x08"
+	$(SIGNOFF) sim signoff/legrim.toml bitstream --corner fast_hot --at xcm=0.8 --at xin=0.8 -j 1 --out build/swing_x08
+	$(PYTHON) -m legrim.state_ranges build/swing_x08/spec/bitstream/fast_hot_*/post.log
+
+# the datasheet's SNDR curve from the model fitted at slow_hot; the plot is committed as doc/sndr_curve.png
+sndr_curve: setup layout
+	@echo "model SNDR against amplitude at slow_hot, 21 records of 65,536 cycles; run in build/sndr_curve"
+	$(SIGNOFF) sim sweeps/legrim_sweeps.toml sndr_curve --corner slow_hot -j 1 --out build/sndr_curve
+	mkdir -p build/curves
+	$(PYTHON) -m legrim.curves sndr build/sndr_curve/spec/sndr_curve/slow_hot/sndr_curve.txt \
+	  --out build/curves/sndr_curve.png \
+	  --source "make sndr_curve (signoff sim sweeps/legrim_sweeps.toml sndr_curve --corner slow_hot)"
+	cp build/curves/sndr_curve.png doc/sndr_curve.png
+	cat build/curves/sndr_curve.caption.txt
 
 # control logic: its testbench, reset test and flow, outside signoff
 .PHONY: ctrl

@@ -12,7 +12,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 INTEGRATOR_WEIGHT = 0.75
 INTEGRATOR_BENCHES = ("trim", "trim_cal_sweep", "trim_offset_case", "int1_step", "slew_step")
 # their cycles are the model's or the logic's own, not transistor cycles
-UNWEIGHTED_BENCHES = ("model_sndr", "ctrl_bench", "ctrl_reset", "ctrl_flow")
+UNWEIGHTED_BENCHES = ("model_sndr", "sndr_curve", "ctrl_bench", "ctrl_reset", "ctrl_flow")
 
 
 class CpuError(RuntimeError):
