@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "legrim_modulator.sv"
 MODEL_BENCH = ROOT / "model" / "legrim_model_bench.sv"
 BENCHES = ROOT / "benches"
+LIMITS = ROOT / "signoff" / "legrim.limits.toml"
 
 PERIOD = 390.625e-9
 FULL_SCALE = 0.8
@@ -61,14 +63,14 @@ class Parameters:
     ota1_offset_v: float = 0.0
     ota1_noise_inband_v: float = 8.0e-6
     ota1_noise_white_v_rthz: float = 10.0e-9
-    ota1_swing_v: float = 1.1
+    ota1_swing_v: float = 1.3
     ota2_dc_gain_db: float = 66.0
     ota2_loop_ugf_hz: float = 25.0e6
     ota2_beta: float = 0.6
     ota2_phase_margin_deg: float = 60.0
     ota2_slew_v_per_us: float = 8.0
     ota2_offset_v: float = 0.0
-    ota2_swing_v: float = 1.1
+    ota2_swing_v: float = 1.3
     comparator_offset_v: float = 0.0
     trim_step_v: float = NOMINAL_TRIM_STEP
 
@@ -232,10 +234,10 @@ def step_slew(path):
     return rates
 
 
-def output_swing(path):
-    """Differential output (V) on each side at which the amplifier's incremental gain falls to half its centre value.
+def incremental_gain(path):
+    """Differential output (V) and incremental gain d vout / d vin of the dc sweep, and the gain at zero output.
 
-    The record is the dc sweep's wrdata of the differential gate and output voltages.
+    The record is the sweep's wrdata of the differential gate and output voltages.
     """
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -254,23 +256,41 @@ def output_swing(path):
     crossing = np.nonzero((middle[:-1] < 0) & (middle[1:] >= 0))[0]
     if crossing.size != 1:
         raise ModelError(f"{path}: the output rises through zero {crossing.size} times, once expected")
-    centre = int(crossing[0]) + 1
-    share = -middle[centre - 1] / (middle[centre] - middle[centre - 1])
-    half = (gain[centre - 1] + share * (gain[centre] - gain[centre - 1])) / 2
-    if half <= 0:
+    k = int(crossing[0])
+    share = -middle[k] / (middle[k + 1] - middle[k])
+    centre = gain[k] + share * (gain[k + 1] - gain[k])
+    if centre <= 0:
         raise ModelError(f"{path}: the gain at the centre is not positive")
+    return middle, gain, centre
 
+
+def output_swing(path, least_gain):
+    """Differential output (V) on each side at which the incremental gain falls to least_gain."""
+    middle, gain, centre = incremental_gain(path)
+    if centre <= least_gain:
+        raise ModelError(f"{path}: the gain at the centre, {centre:.4g}, is not above {least_gain:.4g}")
+    start = int(np.searchsorted(middle, 0.0))
     sides = []
     for step in (1, -1):
-        outward = np.arange(centre, len(gain)) if step == 1 else np.arange(centre - 1, -1, -1)
-        below = outward[gain[outward] < half]
+        outward = np.arange(start, len(gain)) if step == 1 else np.arange(start - 1, -1, -1)
+        below = outward[gain[outward] < least_gain]
         if below.size == 0 or below[0] == outward[0]:
-            raise ModelError(f"{path}: the gain does not fall to half its centre value inside the sweep")
+            raise ModelError(f"{path}: the gain does not fall to {least_gain:.4g} inside the sweep on each side")
         k = below[0]
-        share = (gain[k - step] - half) / (gain[k - step] - gain[k])
+        share = (gain[k - step] - least_gain) / (gain[k - step] - gain[k])
         sides.append(middle[k - step] + share * (middle[k] - middle[k - step]))
     high, low = sides
     return low, high
+
+
+def least_gain():
+    """The specification's least DC gain of the first OTA, as a ratio."""
+    try:
+        with open(LIMITS, "rb") as handle:
+            rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+        return 10 ** (float(rows["ota1_gain"]["min"]) / 20)
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"no least gain of the first OTA in {LIMITS}: {error}") from None
 
 
 def loop_figures(folder, filename):
@@ -296,10 +316,15 @@ def fit(folder, header, netlist, temp_c, xcm=None):
     # amplifiers in their own networks
     log1 = simulate(folder, "ota1_ac", compose(BENCHES / "ota1_ac.sp", header, netlist, params))
     ota1 = loop_figures(folder, "ota1_phase2.txt")
-    swing1 = output_swing(folder / "ota1_swing.txt")
     log2 = simulate(folder, "ota2_ac", compose(BENCHES / "ota2_ac.sp", header, netlist))
     ota2 = loop_figures(folder, "ota2_phase2.txt")
-    swing2 = output_swing(folder / "ota2_swing.txt")
+
+    # output swing, where each amplifier's incremental gain falls to the first ota's least dc gain
+    gain = least_gain()
+    swing1 = output_swing(folder / "ota1_swing.txt", gain)
+    swing2 = output_swing(folder / "ota2_swing.txt", gain)
+    halves = [output_swing(folder / f"ota{k}_swing.txt", incremental_gain(folder / f"ota{k}_swing.txt")[2] / 2)
+              for k in (1, 2)]
 
     # noise estimate
     simulate(folder, "noise", compose(BENCHES / "noise.sp", header, netlist))
@@ -320,7 +345,8 @@ def fit(folder, header, netlist, temp_c, xcm=None):
     notes.append("trim step is the nominal 0.5 mV, no code sweep was run")
     notes.append("comparator offset is taken as zero, since a corner without mismatch has none")
     notes.append("noise is an estimate from .noise of the phase-2 network plus kT/C")
-    notes.append("swing is the smaller side of the differential output at which the dc gain falls to half its centre value")
+    notes.append("swing is the smaller side of the differential output at which the incremental dc gain falls to "
+                 "the first ota's least gain of the specification")
 
     parameters = Parameters(
         temperature_c=temp_c,
@@ -349,7 +375,8 @@ def fit(folder, header, netlist, temp_c, xcm=None):
     figures = {"noise_estimate_uv": estimate["total"] * 1e6,
                "model_noise_inband_uv": parameters.noise_inband_v() * 1e6,
                "ota1_swing_negative_v": swing1[0], "ota1_swing_positive_v": swing1[1],
-               "ota2_swing_negative_v": swing2[0], "ota2_swing_positive_v": swing2[1]}
+               "ota2_swing_negative_v": swing2[0], "ota2_swing_positive_v": swing2[1],
+               "ota1_half_gain_v": min(-halves[0][0], halves[0][1]), "ota2_half_gain_v": min(-halves[1][0], halves[1][1])}
     return Fit(parameters, notes, figures, cycles)
 
 

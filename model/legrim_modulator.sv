@@ -29,14 +29,14 @@ module legrim_modulator_model (
   real ota1_offset_v = 0.0;
   real ota1_noise_inband_v = 8.0e-6;
   real ota1_noise_white_v_rthz = 10.0e-9;
-  real ota1_swing_v = 1.1;
+  real ota1_swing_v = 1.3;
   real ota2_dc_gain_db = 66.0;
   real ota2_loop_ugf_hz = 25.0e6;
   real ota2_beta = 0.6;
   real ota2_phase_margin_deg = 60.0;
   real ota2_slew_v_per_us = 8.0;
   real ota2_offset_v = 0.0;
-  real ota2_swing_v = 1.1;
+  real ota2_swing_v = 1.3;
   real comparator_offset_v = 0.0;
   real trim_step_v = 0.5e-3;
 

@@ -198,16 +198,25 @@ CASES = model.ROOT / "tests" / "cases"
 
 
 def test_output_swing_reads_a_known_transfer(tmp_path):
-    low, high = model.output_swing(CASES / "ota_swing_tanh.txt")
-    assert low == pytest.approx(-0.9 / math.sqrt(2), rel=2e-3)
-    assert high == pytest.approx(1.2 / math.sqrt(2), rel=2e-3)
+    # vout = V tanh(A vin / V), so the gain A (1 - (vout / V)^2) is 2000 at 0.7746 V and half of A at V / sqrt(2)
+    _, _, centre = model.incremental_gain(CASES / "ota_swing_tanh.txt")
+    assert centre == pytest.approx(5000, rel=3e-3)
+    low, high = model.output_swing(CASES / "ota_swing_tanh.txt", 2000)
+    assert low == pytest.approx(-0.9 * math.sqrt(0.6), rel=2e-3)
+    assert high == pytest.approx(1.2 * math.sqrt(0.6), rel=2e-3)
+    assert model.output_swing(CASES / "ota_swing_tanh.txt", centre / 2) == pytest.approx(
+        (-0.9 / math.sqrt(2), 1.2 / math.sqrt(2)), rel=2e-3)
 
-    # twice the output is twice the swing, and the gate's scale does not enter
+    # twice the output is twice the swing at the same relative gain, and a wider gate range is a lower gain
     data = np.loadtxt(CASES / "ota_swing_tanh.txt")
     np.savetxt(tmp_path / "double.txt", data * [1, 1, 1, 2])
-    assert model.output_swing(tmp_path / "double.txt") == pytest.approx((2 * low, 2 * high))
-    np.savetxt(tmp_path / "gate.txt", data * [1, 3, 1, 1])
-    assert model.output_swing(tmp_path / "gate.txt") == pytest.approx((low, high))
+    assert model.output_swing(tmp_path / "double.txt", 4000) == pytest.approx((2 * low, 2 * high), rel=1e-6)
+    np.savetxt(tmp_path / "gate.txt", data * [1, 2, 1, 1])
+    assert model.output_swing(tmp_path / "gate.txt", 1000) == pytest.approx((low, high), rel=1e-6)
+
+
+def test_least_gain_is_the_specifications():
+    assert 20 * math.log10(model.least_gain()) == pytest.approx(66)
 
 
 def test_output_swing_refuses_a_bad_sweep(tmp_path):
@@ -223,7 +232,10 @@ def test_output_swing_refuses_a_bad_sweep(tmp_path):
     (tmp_path / "text.txt").write_text("\n".join(lines[:50] + ["-1.0 -2.0 -1.0 rail"] + lines[50:]) + "\n")
     for name in [*cases, "nan.txt", "text.txt", "absent.txt"]:
         with pytest.raises(model.ModelError):
-            model.output_swing(tmp_path / name)
+            model.output_swing(tmp_path / name, 2000)
+    # a gain that never reaches the least gain at the centre has no swing
+    with pytest.raises(model.ModelError):
+        model.output_swing(CASES / "ota_swing_tanh.txt", 6000)
 
 
 def ideal_states(x, a1=0.4, a2=0.5):

@@ -1,7 +1,8 @@
 """Writes ota_swing_tanh.txt, a dc swing sweep in the ota decks' wrdata layout with a known answer.
 
 The amplifier gives vout = V tanh(A vin / V) with A = 5000 and V = 1.2 V above zero and 0.9 V below, so
-its incremental gain A (1 - (vout / V)^2) falls to half at +1.2 / sqrt(2) = +0.8485 V and -0.9 / sqrt(2) = -0.6364 V.
+its incremental gain A (1 - (vout / V)^2) falls to 2000 at +0.9295 V and -0.6971 V, and to half of A at
++1.2 / sqrt(2) = +0.8485 V and -0.9 / sqrt(2) = -0.6364 V.
 """
 
 from pathlib import Path
