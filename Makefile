@@ -108,11 +108,14 @@ curves: setup
 	$(PYTHON) -m legrim.curves trim $(TRIM_RUNS) --out build/curves/trim_residual.png
 
 # integrator states at the strobe, one transistor bitstream run at x = 0.8 beside the model fitted in its post
-# fast_hot is where the states swing most; xcm is set so that the input common-mode rows add no runs
+# fast_hot is where the states swing most and slow_hot where the amplifiers' swing is least
+# xcm is set so that the input common-mode rows add no runs
+SWING_CORNER ?= fast_hot
 swing_states: setup layout cosim
-	@echo "bitstream at fast_hot, x = 0.8: about 320 modulator cycles, 14 CPU-minutes on one core; run in build/swing_x08"
-	$(SIGNOFF) sim signoff/legrim.toml bitstream --corner fast_hot --at xcm=0.8 --at xin=0.8 -j 1 --out build/swing_x08
-	$(PYTHON) -m legrim.state_ranges build/swing_x08/spec/bitstream/fast_hot_*/post.log
+	@echo "bitstream at $(SWING_CORNER), x = 0.8: 323 modulator cycles, 11 to 14 CPU-minutes; run in build/swing_x08_$(SWING_CORNER)"
+	$(SIGNOFF) sim signoff/legrim.toml bitstream --corner $(SWING_CORNER) --at xcm=0.8 --at xin=0.8 -j 1 \
+	  --out build/swing_x08_$(SWING_CORNER)
+	$(PYTHON) -m legrim.state_ranges build/swing_x08_$(SWING_CORNER)/spec/bitstream/$(SWING_CORNER)_*/post.log
 
 # the datasheet's SNDR curve from the model fitted at slow_hot; the plot is committed as doc/sndr_curve.png
 sndr_curve: setup layout
