@@ -235,7 +235,8 @@ def step_slew(path):
 
 
 def incremental_gain(path):
-    """Differential output (V) and incremental gain d vout / d vin of the dc sweep, and the gain at zero output.
+    """Differential output (V) and incremental gain d vout / d vin of the dc sweep, the gain at zero output and
+    the index of the first step above zero output.
 
     The record is the sweep's wrdata of the differential gate and output voltages.
     """
@@ -261,15 +262,14 @@ def incremental_gain(path):
     centre = gain[k] + share * (gain[k + 1] - gain[k])
     if centre <= 0:
         raise ModelError(f"{path}: the gain at the centre is not positive")
-    return middle, gain, centre
+    return middle, gain, centre, k + 1
 
 
 def output_swing(path, least_gain):
     """Differential output (V) on each side at which the incremental gain falls to least_gain."""
-    middle, gain, centre = incremental_gain(path)
+    middle, gain, centre, start = incremental_gain(path)
     if centre <= least_gain:
         raise ModelError(f"{path}: the gain at the centre, {centre:.4g}, is not above {least_gain:.4g}")
-    start = int(np.searchsorted(middle, 0.0))
     sides = []
     for step in (1, -1):
         outward = np.arange(start, len(gain)) if step == 1 else np.arange(start - 1, -1, -1)
@@ -323,8 +323,9 @@ def fit(folder, header, netlist, temp_c, xcm=None):
     gain = least_gain()
     swing1 = output_swing(folder / "ota1_swing.txt", gain)
     swing2 = output_swing(folder / "ota2_swing.txt", gain)
-    halves = [output_swing(folder / f"ota{k}_swing.txt", incremental_gain(folder / f"ota{k}_swing.txt")[2] / 2)
-              for k in (1, 2)]
+    halves = []
+    for record in (folder / "ota1_swing.txt", folder / "ota2_swing.txt"):
+        halves.append(output_swing(record, incremental_gain(record)[2] / 2))
 
     # noise estimate
     simulate(folder, "noise", compose(BENCHES / "noise.sp", header, netlist))

@@ -199,7 +199,7 @@ CASES = model.ROOT / "tests" / "cases"
 
 def test_output_swing_reads_a_known_transfer(tmp_path):
     # vout = V tanh(A vin / V), so the gain A (1 - (vout / V)^2) is 2000 at 0.7746 V and half of A at V / sqrt(2)
-    _, _, centre = model.incremental_gain(CASES / "ota_swing_tanh.txt")
+    _, _, centre, _ = model.incremental_gain(CASES / "ota_swing_tanh.txt")
     assert centre == pytest.approx(5000, rel=3e-3)
     low, high = model.output_swing(CASES / "ota_swing_tanh.txt", 2000)
     assert low == pytest.approx(-0.9 * math.sqrt(0.6), rel=2e-3)
