@@ -108,7 +108,7 @@ curves: setup
 	$(PYTHON) -m legrim.curves trim $(TRIM_RUNS) --out build/curves/trim_residual.png
 
 # integrator states at the strobe, one transistor bitstream run at x = 0.8 beside the model fitted in its post
-# fast_hot is where the states swing most and slow_hot where the amplifiers' swing is least
+# fast_hot is where the states swing most and the fitted swing is least
 # xcm is set so that the input common-mode rows add no runs
 SWING_CORNER ?= fast_hot
 swing_states: setup layout cosim

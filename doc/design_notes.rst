@@ -340,6 +340,43 @@ Drift reads in ngspice measures
    ngspice rejects v(a,b) inside meas, so each read is taken as two find measures. A parameter named sgn clashes with the built-in function.
 
 
+Model without an output swing
+   The model integrated without limit, so overload, its recovery and the top of the SNDR curve could not be read from it, while OTA2's outputs reached 0.195 and 1.405 V at fast_hot in a loop run at x = 0.5 with inverted decisions. ota1_ac and ota2_ac now end with a DC sweep of the differential output in the phase-2 network. The DC loop of each deck holds the gates at (v(swing) - vout) / 50, and vswing is stepped from -2.4 to 2.4 V in 20 mV steps, so the output follows v(swing) until the amplifier runs out of gain. ``legrim/model.py`` reads the incremental gain d vout / d vin from the sweep, and the model clips each integrator's state in the charge transfer at the smaller side of the swing it finds. The sweep added about 2 s of CPU to ota2_ac at tt (5.4 s against 3.5 s for the same deck without it, rerun in the folder of a ``signoff sim signoff/legrim.toml ota2_ac --corner tt`` run). At the centre the sweep's gain agreed with the AC loop-gain figure (80.06 dB at tt).
+
+Model clipped at the half-gain point
+   The first fit put the swing where the incremental gain falls to half its value at zero output. At slow_hot that is 0.848 V for OTA1 and 0.837 V for OTA2. At x = 0.8 the transistor loop's first integrator reached 1.013 V at the strobe with a mean error of 0.0047, while the model clipped it at 0.848 V and its mean read 0.039 FS from the transistors' (``signoff sim signoff/legrim.toml bitstream --corner slow_hot --at xcm=0.8 --at xin=0.8`` at commit 61d441b). The centre gain at slow_hot is 78.4 dB, so half of it is still 72 dB, and the amplifier integrates well past that point. The same clip made the model's SNDR at slow_hot fall from 82.9 dB at -6 dBFS to 66.0 dB at -5 dBFS. The swing is now taken where the incremental gain falls to 66 dB, the specification's least gain of the first OTA, for both amplifiers. With it the same run at commit 0f79d58 read a model range of 0.248 to 1.016 V on the first integrator against the transistors' 0.242 to 1.013 V, and the model's mean was within 0.0078 of theirs (Transistor loop spectrum, section Integrator states near full scale). The two readings of the swing (differential, the smaller side) were:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - OTA1 at half gain (V)
+        - OTA1 at 66 dB (V)
+        - OTA2 at half gain (V)
+        - OTA2 at 66 dB (V)
+      * - tt
+        - 1.109
+        - 1.297
+        - 1.109
+        - 1.297
+      * - slow_cold
+        - 0.986
+        - 1.228
+        - 0.972
+        - 1.215
+      * - slow_hot
+        - 0.848
+        - 1.096
+        - 0.837
+        - 1.083
+      * - fast_hot
+        - 1.079
+        - 1.060
+        - 1.085
+        - 1.075
+
+   The tt and slow_cold figures come from ``signoff sim signoff/legrim.toml ota1_ac`` and ``ota2_ac`` at those corners (ota1_ac at slow_cold with ``--at xcm=0.8``), and the slow_hot and fast_hot figures from the fits inside the sndr_curve and bitstream runs, all on the decks of commit 918285e. A hard clip still stops the state where the real amplifier only integrates with less gain, so the model is pessimistic just past the clip.
+
 Output common mode at the end of phase 1
    In the CI run at commit 9592a0d the first integrator's output common mode at the end of phase 1, 40 cycles after power-up, read 30.63 mV from vcmr at fast_hot sample 4, against its 30 mV row. It read 29.76 mV in the run at commit 3c2a00e, before the clock generator's two-stage delay, and 30.07 mV with legrim_ctrl driving rst (``signoff sim signoff/legrim.toml startup --corner fast_hot,slow_cold --samples 6``). Without mismatch it is 17 mV at fast_hot, so the samples' spread rides on a systematic error at the end of phase 1. With the project's merged extraction, gear at reltol 5e-4 and legrim_ctrl's reset release in the deck it reads 29.66 mV at fast_hot sample 4 and 17.17 mV without mismatch (``signoff sim signoff/legrim.toml startup --corner fast_hot --samples 6``), so the row is met again, with 0.34 mV to spare. The systematic part is not mended yet.
 

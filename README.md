@@ -50,7 +50,7 @@ The control logic legrim_ctrl (`rtl/legrim_ctrl.sv`, 26 flip-flops) synchronises
 
 `benches/ctrl_cosim.spice` runs legrim_ctrl, compiled by Icarus (`make cosim`), inside ngspice through d_cosim, and the bitstream and startup benches include it, so rst, cal, en and trim come from legrim_ctrl in them as they do on the chip. The logic is clocked from the macro's own clk pin through an adc_bridge at mid supply, so it sees the same edge as the clock generator, and its outputs reach the pins about 1.3 ns after clk rises through mid supply. por_n is released when the bench's supply ramp passes 80% of vdd, and rst falls on the 34th rising clock edge after that, 35 cycles into a bitstream run and 33 cycles after the end of the start-up bench's ramp. ngspice lowers trtol from its default of 7 to 1 in any circuit that holds an XSPICE device, which took a co-simulated bitstream run to 2.5 times the time points, so the include sets xtrtol = 7 and a deck runs at the same solver settings with legrim_ctrl as without it. Under mismatch the first integrator's output common mode sits up to 73 mV from vcmr while rst holds the first amplifier open loop, and it steps by up to 112 mV at the release, so the start-up bench's samples settle after 34 to 39 cycles in 8 of 12 samples. This is on the pending list, with its cause in the design notes.
 
-The behavioural model (`model/legrim_modulator.sv`, real-number SystemVerilog for Icarus) updates each integrator once a phase with its finite gain, two-pole settling after slewing, offsets, kT/C and the amplifier's noise from a seeded generator, and the trim step. `legrim/model.py` fits it at each corner from the product's own benches (ota1_ac, ota2_ac, noise and a step deck, `benches/slew_step.sp`), in the same run that uses it. model_sndr runs it with a -6 dBFS tone at bin 25 of 65,536 cycles (977 Hz) and measures the SNDR with `legrim/sndr.py`, and the bitstream bench's post script runs it at the transistor run's input, reset and window and prints model_difference. That post script also counts the window's decisions that disagree with the sign of the second integrator's output at the strobe (wrong_decisions, inputs under 10 mV not counted). Every deck that runs the loop integrates with gear at reltol 5e-4 or tighter, because the trapezoidal rule inverted the latch's decisions there. The same trim search drives the model, with the sign taken from its bitstream mean.
+The behavioural model (`model/legrim_modulator.sv`, real-number SystemVerilog for Icarus) updates each integrator once a phase with its finite gain, two-pole settling after slewing, offsets, kT/C and the amplifier's noise from a seeded generator, and the trim step, and it clips each integrator's output at its amplifier's swing. `legrim/model.py` fits it at each corner from the product's own benches (ota1_ac, ota2_ac, noise and a step deck, `benches/slew_step.sp`), in the same run that uses it. The swing is the differential output at which the amplifier's incremental DC gain falls to 66 dB, read from a DC sweep of the output at the end of ota1_ac and ota2_ac. model_sndr runs it with a -6 dBFS tone at bin 25 of 65,536 cycles (977 Hz) and measures the SNDR with `legrim/sndr.py`, and the bitstream bench's post script runs it at the transistor run's input, reset and window and prints model_difference. That post script also counts the window's decisions that disagree with the sign of the second integrator's output at the strobe (wrong_decisions, inputs under 10 mV not counted). Every deck that runs the loop integrates with gear at reltol 5e-4 or tighter, because the trapezoidal rule inverted the latch's decisions there. The same trim search drives the model, with the sign taken from its bitstream mean.
 
 ## Results
 
@@ -117,7 +117,7 @@ Two commands do everything on a fresh machine with the tools below. Each first i
 | `make bitstream` | runs the whole modulator at the typical corner, reset and then 32 + 256 cycles at x = -0.5, 0 and +0.5, and prints each bitstream mean and its error |
 | `make test` | runs the unit tests (pytest), draws the first integrator (`make layout`), and then runs `signoff run` on each configuration in `signoff/`, and fails on SIGNOFF FAIL |
 
-`make sim BENCH=ota1_ac CORNER=slow_cold` runs one bench at one corner while designing. Two longer runs are outside the sign-off run, with their results recorded in `doc/`: `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives (`sweeps/legrim_sweeps.toml`), and `make spectrum` runs the transistor loop for 4096 cycles with a -6 dBFS tone at reltol = 1e-4 and compares its SNDR with the ideal loop's on the same estimator (`legrim/sndr.py`), which takes hours on one core.
+`make sim BENCH=ota1_ac CORNER=slow_cold` runs one bench at one corner while designing. Two longer runs are outside the sign-off run, with their results recorded in `doc/`: `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives (`sweeps/legrim_sweeps.toml`), and `make spectrum` runs the transistor loop for 4096 cycles with a -6 dBFS tone at reltol = 1e-4 and compares its SNDR with the ideal loop's on the same estimator (`legrim/sndr.py`), which takes hours on one core. `make swing_states` runs one transistor bitstream run at x = 0.8 at fast_hot (or at `SWING_CORNER`) and prints both integrators' ranges at the strobe beside the model's, and `make sndr_curve` draws the datasheet's SNDR curve from the model fitted at slow_hot (`doc/sndr_curve.png`).
 
 The project needs these tools on the machine: ngspice 45, Magic, Netgen, GNU make, Python 3.11 with the klayout module, and the sign-off command `signoff`. `signoff` is the project's sign-off. It runs the benches at the corners of `signoff/legrim.limits.toml`, holds each figure to the specification and plants the faults listed in `signoff/legrim.toml` and `signoff/legrim_int1.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which the test command prints. The project writes no check of its own for what `signoff` judges.
 
