@@ -48,6 +48,6 @@ The model's state ranges were checked against the transistor loop at x = 0.8, wh
      - -0.202 to 0.855
      - 1.083
 
-The transistor loop's bitstream mean was 0.7969 at fast_hot and 0.8047 at slow_hot, with no decision against the sign of its input, and the model's means were 0.7969 and 0.7969. In the window neither loop reached the model's swing, so at x = 0.8 the states stay where both amplifiers keep 66 dB of gain at both corners. The model's second integrator peaked 0.11 V below the transistors' at fast_hot. The peak of the pattern that a DC input makes within the window moves with small changes of the model: the first run at fast_hot, whose fit clipped at 1.079 V and whose transistor figures were the same, read 1.009 V and 0.822 V for the model's peaks.
+The transistor loop's bitstream mean was 0.7969 at fast_hot and 0.8047 at slow_hot, with no decision against the sign of its input, and the model's means were 0.7969 and 0.7969. In the window neither loop reached the model's swing, so at x = 0.8 the states stay where both amplifiers keep 66 dB of gain at both corners. The model's second integrator peaked 0.11 V below the transistors' at fast_hot. The peak of the pattern that a DC input makes within the window moves with small changes of the model: the first run at fast_hot (commit 61d441b), whose fit clipped at 1.079 V and whose transistor figures were the same, read 1.009 V and 0.822 V for the model's peaks.
 
-The runs were ``make swing_states`` (``signoff sim signoff/legrim.toml bitstream --corner fast_hot --at xcm=0.8 --at xin=0.8 -j 1``) and the same target with ``SWING_CORNER=slow_hot``, with the decks and circuits of commit 0f79d58. Each took 11 to 12 CPU-minutes for 323 cycles (cpu_seconds 686 and 638) and 75 s for its post. With the swing taken at half the centre gain, as first fitted, the slow_hot model clipped its first integrator at 0.848 V and read a mean of 0.7656, which is recorded in the design notes (Model clipped at the half-gain point).
+Each run was the command of ``make swing_states`` (``signoff sim signoff/legrim.toml bitstream --corner fast_hot --at xcm=0.8 --at xin=0.8 -j 1``), at fast_hot and at slow_hot, on the decks, circuits and model of commit 0f79d58. Each took 11 to 12 CPU-minutes for 323 cycles (cpu_seconds 686 and 638) and 75 s for its post. With the swing taken at half the centre gain, as first fitted, the slow_hot model clipped its first integrator at 0.848 V and read a mean of 0.7656, which is recorded in the design notes (Model clipped at the half-gain point).
