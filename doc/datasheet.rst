@@ -239,7 +239,7 @@ The curve is taken on the model, because a transistor record long enough to reso
 
 The SNDR peaks at 85.3 dB at -3 dBFS, which is the overload point. Above it the loop itself begins to overload, and the ideal loop falls to 82.2 dB at -1 dBFS and 41.8 dB at 0 dBFS. In the model the second integrator reaches its amplifier's swing (1.083 V differential at slow_hot) at -1 dBFS and the first integrator reaches its own (1.096 V) at 0 dBFS. The SNDR falls by 4.6 dB from the peak at -1 dBFS and by 37 dB at 0 dBFS, so the usable input range ends near -2 dBFS. Below -10 dBFS the curve rises by 1 dB a dB and extrapolates to 0 dB at about -90 dBFS.
 
-The integrator peaks are differential voltages at the strobe. The model clips each integrator's output where its amplifier's incremental DC gain falls to 66 dB (the specification's least gain of the first OTA), read from a DC sweep of the output in the amplifier's own network at the same corner. The fitted swing is least at fast_hot (1.060 V for the first amplifier), where the amplifiers' gain is lowest. The curve was made by ``signoff sim sweeps/legrim_sweeps.toml sndr_curve --corner slow_hot`` at commit 7c6687b, and a run at commit d238a73 gave the same table.
+The integrator peaks are differential voltages at the strobe. The model clips each integrator's output where its amplifier's incremental DC gain falls to 66 dB (the specification's least gain of the first OTA, or half the centre gain of an amplifier with less than 72 dB), read from a DC sweep of the output in the amplifier's own network at the same corner. The fitted swing is least at fast_hot (1.060 V for the first amplifier), where the amplifiers' gain is lowest. The curve was made by ``signoff sim sweeps/legrim_sweeps.toml sndr_curve --corner slow_hot`` at commit 7c6687b, and a run at commit d238a73 gave the same table.
 
 Results
 -------

@@ -347,7 +347,7 @@ Model without an output swing
    The model integrated without limit, so overload, its recovery and the top of the SNDR curve could not be read from it, while OTA2's outputs reached 0.195 and 1.405 V at fast_hot in a loop run at x = 0.5 with inverted decisions. ota1_ac and ota2_ac now end with a DC sweep of the differential output in the phase-2 network. The DC loop of each deck holds the gates at (v(swing) - vout) / 50, and vswing is stepped from -2.4 to 2.4 V in 20 mV steps, so the output follows v(swing) until the amplifier runs out of gain. ``legrim/model.py`` reads the incremental gain d vout / d vin from the sweep, and the model clips each integrator's state in the charge transfer at the smaller side of the swing it finds. The sweep added about 2 s of CPU to ota2_ac at tt (5.4 s against 3.5 s for the same deck without it, rerun in the folder of a ``signoff sim signoff/legrim.toml ota2_ac --corner tt`` run). At the centre the sweep's gain agreed with the AC loop-gain figure (80.06 dB at tt).
 
 Model clipped at the half-gain point
-   The first fit put the swing where the incremental gain falls to half its value at zero output. At slow_hot that is 0.848 V for OTA1 and 0.837 V for OTA2. At x = 0.8 the transistor loop's first integrator reached 1.013 V at the strobe with a mean error of 0.0047, while the model clipped it at 0.848 V and its mean read 0.039 FS from the transistors' (``signoff sim signoff/legrim.toml bitstream --corner slow_hot --at xcm=0.8 --at xin=0.8`` at commit 61d441b). The centre gain at slow_hot is 78.4 dB, so half of it is still 72 dB, and the amplifier integrates well past that point. The same clip made the model's SNDR at slow_hot fall from 82.9 dB at -6 dBFS to 66.0 dB at -5 dBFS and 46.3 dB at -3 dBFS (``signoff sim sweeps/legrim_sweeps.toml sndr_curve --corner slow_hot`` at commit 61d441b). The swing is now taken where the incremental gain falls to 66 dB, the specification's least gain of the first OTA, for both amplifiers. With it the same run at commit 0f79d58 read a model range of 0.248 to 1.016 V on the first integrator against the transistors' 0.242 to 1.013 V, and the model's mean was within 0.0078 of theirs (Transistor loop spectrum, section Integrator states near full scale). The two readings of the swing (differential, the smaller side) were:
+   The first fit put the swing where the incremental gain falls to half its value at zero output. At slow_hot that is 0.848 V for OTA1 and 0.837 V for OTA2. At x = 0.8 the transistor loop's first integrator reached 1.013 V at the strobe with a mean error of 0.0047, while the model clipped it at 0.848 V and its mean read 0.039 FS from the transistors' (``signoff sim signoff/legrim.toml bitstream --corner slow_hot --at xcm=0.8 --at xin=0.8`` at commit 61d441b). The centre gain at slow_hot is 78.4 dB, so half of it is still 72 dB, and the amplifier integrates well past that point. The same clip made the model's SNDR at slow_hot fall from 82.9 dB at -6 dBFS to 66.0 dB at -5 dBFS and 46.3 dB at -3 dBFS (``signoff sim sweeps/legrim_sweeps.toml sndr_curve --corner slow_hot`` at commit 61d441b). The swing is now taken where the incremental gain falls to 66 dB, the specification's least gain of the first OTA, for both amplifiers. Where an amplifier's centre gain is below 72 dB, so that half of it is below 66 dB, the half-gain point is taken instead, so that a model is still fitted to an amplifier that fails its gain row and the SNDR row can judge it. With it the same run at commit 0f79d58 read a model range of 0.248 to 1.016 V on the first integrator against the transistors' 0.242 to 1.013 V, and the model's mean was within 0.0078 of theirs (Transistor loop spectrum, section Integrator states near full scale). The two readings of the swing (differential, the smaller side) were:
 
    .. list-table::
       :header-rows: 1

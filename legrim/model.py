@@ -283,6 +283,12 @@ def output_swing(path, least_gain):
     return low, high
 
 
+def swing_gain(centre):
+    """Gain that bounds the linear range: the least dc gain of the specification, or half the centre gain
+    of an amplifier that has less, so a model is fitted to a failing amplifier too."""
+    return min(least_gain(), centre / 2)
+
+
 def least_gain():
     """The specification's least DC gain of the first OTA, as a ratio."""
     try:
@@ -320,9 +326,8 @@ def fit(folder, header, netlist, temp_c, xcm=None):
     ota2 = loop_figures(folder, "ota2_phase2.txt")
 
     # output swing, where each amplifier's incremental gain falls to the first ota's least dc gain
-    gain = least_gain()
-    swing1 = output_swing(folder / "ota1_swing.txt", gain)
-    swing2 = output_swing(folder / "ota2_swing.txt", gain)
+    swing1 = output_swing(folder / "ota1_swing.txt", swing_gain(incremental_gain(folder / "ota1_swing.txt")[2]))
+    swing2 = output_swing(folder / "ota2_swing.txt", swing_gain(incremental_gain(folder / "ota2_swing.txt")[2]))
     halves = []
     for record in (folder / "ota1_swing.txt", folder / "ota2_swing.txt"):
         halves.append(output_swing(record, incremental_gain(record)[2] / 2))
@@ -347,7 +352,7 @@ def fit(folder, header, netlist, temp_c, xcm=None):
     notes.append("comparator offset is taken as zero, since a corner without mismatch has none")
     notes.append("noise is an estimate from .noise of the phase-2 network plus kT/C")
     notes.append("swing is the smaller side of the differential output at which the incremental dc gain falls to "
-                 "the first ota's least gain of the specification")
+                 "the first ota's least gain of the specification, or to half its centre gain where that is lower")
 
     parameters = Parameters(
         temperature_c=temp_c,

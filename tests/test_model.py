@@ -215,6 +215,12 @@ def test_output_swing_reads_a_known_transfer(tmp_path):
     assert model.output_swing(tmp_path / "gate.txt", 1000) == pytest.approx((low, high), rel=1e-6)
 
 
+def test_swing_gain_falls_back_to_half_a_low_centre_gain():
+    least = model.least_gain()
+    assert model.swing_gain(10 * least) == pytest.approx(least)
+    assert model.swing_gain(1.5 * least) == pytest.approx(0.75 * least)
+
+
 def test_least_gain_is_the_specifications():
     assert 20 * math.log10(model.least_gain()) == pytest.approx(66)
 
