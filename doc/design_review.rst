@@ -117,3 +117,18 @@ The plan was reviewed against the specification before design work, by working c
      - serious
      - ngspice lowers trtol from 7 to 1 in any circuit that holds an XSPICE device. The co-simulation sets xtrtol = 7, so a deck with legrim_ctrl runs as it does on its own sources, and legrim_ctrl drives rst, cal, en and trim in the bitstream and startup benches at every corner.
      - The 60-cycle pair at tt (13,756 against 14,347 time points) and the full tt run (design notes, Co-simulation time points). The bitstream rows run with legrim_ctrl, so ``reset_cycles_in_window`` is judged on its own reset release.
+   * - 22
+     - The model integrated without limit, while near full scale the amplifiers' swing sets overload, its recovery and the top of the SNDR curve.
+     - serious
+     - ota1_ac and ota2_ac end with a DC sweep of the differential output in the phase-2 network. The fit takes each amplifier's swing where its incremental gain falls to 66 dB, the specification's least gain of the first OTA (half the centre gain for an amplifier under 72 dB), and the model clips each integrator's state there.
+     - ``make swing_states`` runs the transistor loop at x = 0.8 and prints its integrator ranges at the strobe beside the model's, and ``make sndr_curve`` draws the model's SNDR against amplitude at slow_hot with its overload point in the datasheet. Both are recorded with their runs, in Transistor loop spectrum (Integrator states near full scale) and in the datasheet (SNDR against input amplitude). The model tests hold the reading of the sweep to a known transfer.
+   * - 23
+     - The offsets before trim of the six tt samples of a CI run were 2.54, 3.74, 5.47, 2.16, 1.33 and -0.43 mV, a mean about three standard errors from zero, which would point at an asymmetry of the drawn core.
+     - minor
+     - The offset without mismatch was measured on the schematic integrator and on the extraction. The drawn core adds 0.05 mV, a tenth of the 0.5 mV for which the layout would be mended, so the layout is unchanged.
+     - The row offset_untrimmed_systematic reports the extraction's offset without mismatch at tt in every sign-off run. The figures and the untrimmed codes of the later CI run, of both signs, are in the design notes (Systematic offset of the drawn core).
+   * - 24
+     - model_sndr's own ideal loop reads 83.88 dB on the same record, window and bin, so 84 dB is out of reach for this noise transfer even with no circuit noise, and the pending row's reason named the wrong bound.
+     - minor
+     - The pending row sndr_stretch gives the ideal loop's 83.88 dB as its reason beside the model's best figure. A higher figure needs another noise transfer, an architecture change for after the specification stands.
+     - model_sndr prints ``ideal_sndr_db`` and ``floor_above_ideal_db`` beside ``sndr_db`` at every corner of the sign-off run.
