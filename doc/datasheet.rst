@@ -94,7 +94,7 @@ Phase 1 (clk high) samples the input onto Cs1 and the first integrator's output 
 
 rst shorts each amplifier's outputs together and ties the first integrator's summing nodes to vcmx, so each integrating capacitor leaves reset with its common-mode charge set. The clock must run while rst is high, because the common-mode feedback of both amplifiers is refreshed by the phases. After power-up legrim_ctrl holds rst for at least 32 cycles, the time that both amplifiers' common modes take to settle at the worst corner. The first 32 host samples after the release of rst are settling and must be discarded.
 
-en low holds every switch open, so both integrators keep their charge. The frozen summing nodes leak through the open switches, and the differential output of the first integrator moved by at most 0.038 mV in a 100 µs hold at fast_hot over three mismatch samples, with the solver at reltol 1e-4 (``signoff sim sweeps/legrim_sweeps.toml atest_hold --corner fast_hot --samples 3``, the deck as committed with this figure; at the default tolerance the same run read 0.036 mV). The leak stays under a twentieth of one trim step's drift (0.32 mV) for the whole 100 µs, so an atest read may be taken at any time inside the 25-cycle freeze of the calibration sequence.
+en low holds every switch open, so both integrators keep their charge. The frozen summing nodes leak through the open switches, and the differential output of the first integrator moved by at most 0.042 mV in a 100 µs hold at fast_hot over three mismatch samples, and by at most 0.005 mV in the first 10 µs, with the solver at reltol 1e-4 (``make atest_hold``, which runs ``signoff sim sweeps/legrim_sweeps.toml atest_hold --corner fast_hot --samples 3``, at commit ccbd270). The leak stays under a twentieth of one trim step's drift (0.32 mV) for the whole 100 µs, so an atest read may be taken at any time inside the 25-cycle freeze of the calibration sequence.
 
 Control logic
 -------------
