@@ -192,54 +192,54 @@ The curve is taken on the model, because a transistor record long enough to reso
      - First integrator peak (V)
      - Second integrator peak (V)
    * - -40
-     - 49.0
+     - 49.2
      - 52.7
-     - 0.481
-     - 0.478
+     - 0.483
+     - 0.480
    * - -20
-     - 69.0
+     - 68.8
      - 71.6
-     - 0.552
-     - 0.495
+     - 0.553
+     - 0.496
    * - -10
-     - 78.7
+     - 78.8
      - 80.7
-     - 0.728
-     - 0.551
+     - 0.720
+     - 0.550
    * - -6
-     - 82.1
+     - 83.3
      - 84.3
-     - 0.851
-     - 0.608
+     - 0.844
+     - 0.597
    * - -5
-     - 84.3
+     - 82.5
      - 85.9
-     - 0.905
-     - 0.651
+     - 0.909
+     - 0.658
    * - -3
-     - 85.3
+     - 85.4
      - 86.7
-     - 0.993
-     - 0.748
+     - 0.987
+     - 0.754
    * - -2
      - 84.8
      - 87.4
-     - 1.052
-     - 0.928
+     - 1.055
+     - 0.951
    * - -1
-     - 80.8
+     - 81.3
      - 82.2
-     - 1.091
-     - 1.083
+     - 1.090
+     - 1.077
    * - 0
-     - 48.4
+     - 49.2
      - 41.8
-     - 1.096
-     - 1.083
+     - 1.090
+     - 1.077
 
-The SNDR peaks at 85.3 dB at -3 dBFS, which is the overload point. Above it the loop itself begins to overload, and the ideal loop falls to 82.2 dB at -1 dBFS and 41.8 dB at 0 dBFS. In the model the second integrator reaches its amplifier's swing (1.083 V differential at slow_hot) at -1 dBFS and the first integrator reaches its own (1.096 V) at 0 dBFS. The SNDR falls by 4.6 dB from the peak at -1 dBFS and by 37 dB at 0 dBFS, so the usable input range ends near -2 dBFS. Below -10 dBFS the curve rises by 1 dB a dB and extrapolates to 0 dB at about -90 dBFS.
+The SNDR peaks at 85.4 dB at -3 dBFS, which is the overload point. Above it the loop itself begins to overload, and the ideal loop falls to 82.2 dB at -1 dBFS and 41.8 dB at 0 dBFS. In the model both integrators reach their amplifiers' swing (1.090 and 1.077 V differential at slow_hot) at -1 dBFS. The SNDR falls by 4.1 dB from the peak at -1 dBFS and by 36 dB at 0 dBFS, so the usable input range ends near -2 dBFS. Below -10 dBFS the curve rises by 1 dB a dB and extrapolates to 0 dB at about -90 dBFS. A single record's SNDR scatters by about 1 dB, as the -6 and -5 dBFS points show.
 
-The integrator peaks are differential voltages at the strobe. The model clips each integrator's output where its amplifier's incremental DC gain falls to 66 dB (the specification's least gain of the first OTA, or half the centre gain of an amplifier with less than 72 dB), read from a DC sweep of the output in the amplifier's own network at the same corner. The fitted swing is least at fast_hot (1.060 V for the first amplifier), where the amplifiers' gain is lowest. The curve was made by ``signoff sim sweeps/legrim_sweeps.toml sndr_curve --corner slow_hot`` at commit 7c6687b, and a run at commit d238a73 gave the same table.
+The integrator peaks are differential voltages at the strobe. The model clips each integrator's output where its amplifier's incremental DC gain falls to 66 dB (the specification's least gain of the first OTA, or half the centre gain of an amplifier with less than 72 dB), read from a DC sweep of the output in the amplifier's own network at the same corner. The curve was made by ``make sndr_curve`` (``signoff sim sweeps/legrim_sweeps.toml sndr_curve --corner slow_hot``) at commit ccbd270.
 
 Results
 -------

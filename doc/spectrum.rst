@@ -29,14 +29,14 @@ The model's state ranges were checked against the transistor loop at x = 0.8, wh
      - Model swing (V)
    * - fast_hot
      - o1
-     - 0.263 to 1.037
-     - 0.280 to 0.993
-     - 1.060
+     - 0.262 to 1.037
+     - 0.246 to 1.014
+     - 1.101
    * - fast_hot
      - o2
-     - -0.216 to 0.880
-     - -0.223 to 0.766
-     - 1.075
+     - -0.230 to 0.865
+     - -0.227 to 0.836
+     - 1.114
    * - slow_hot
      - o1
      - 0.242 to 1.013
@@ -48,6 +48,4 @@ The model's state ranges were checked against the transistor loop at x = 0.8, wh
      - -0.202 to 0.855
      - 1.083
 
-The transistor loop's bitstream mean was 0.7969 at fast_hot and 0.8047 at slow_hot, with no decision against the sign of its input, and the model's means were 0.7969 and 0.7969. In the window neither loop reached the model's swing, so at x = 0.8 the states stay where both amplifiers keep 66 dB of gain at both corners. The model's second integrator peaked 0.11 V below the transistors' at fast_hot. The peak of the pattern that a DC input makes within the window moves with small changes of the model: the first run at fast_hot (commit 61d441b), whose fit clipped at 1.079 V and whose transistor figures were the same, read 1.009 V and 0.822 V for the model's peaks.
-
-Each run was the command of ``make swing_states`` (``signoff sim signoff/legrim.toml bitstream --corner fast_hot --at xcm=0.8 --at xin=0.8 -j 1``), at fast_hot and at slow_hot, on the decks, circuits and model of commit 0f79d58. Each took 11 to 12 CPU-minutes for 323 cycles (cpu_seconds 686 and 638) and 75 s for its post. With the swing taken at half the centre gain, as first fitted, the slow_hot model clipped its first integrator at 0.848 V and read a mean of 0.7656, which is recorded in the design notes (Model clipped at the half-gain point).
+The fast_hot rows come from ``make swing_states SWING_CORNER=fast_hot`` (``signoff sim signoff/legrim.toml bitstream --corner fast_hot --at xcm=0.8 --at xin=0.8 -j 1``) at commit ccbd270, after the phase-1 common-mode mend, and took 653 CPU-seconds for 323 cycles. The transistor loop's bitstream mean was 0.7969, with no decision against the sign of its input, and the model's mean was the same. The slow_hot rows come from the same command at slow_hot on the decks, circuits and model of commit 0f79d58, before that mend (cpu_seconds 638, mean 0.8047 against the model's 0.7969). In the window neither loop reached the model's swing, so at x = 0.8 the states stay where both amplifiers keep 66 dB of gain at both corners. The model's second integrator peaked 0.03 V below the transistors' at fast_hot. The peak of the pattern that a DC input makes within the window moves with small changes of the model: a run at fast_hot at commit 0f79d58, whose fit clipped at 1.060 V, read 0.993 V and 0.766 V for the model's peaks against the transistors' 1.037 and 0.880 V. With the swing taken at half the centre gain, as first fitted, the slow_hot model clipped its first integrator at 0.848 V and read a mean of 0.7656, which is recorded in the design notes (Model clipped at the half-gain point).
