@@ -244,7 +244,7 @@ The integrator peaks are differential voltages at the strobe. The model clips ea
 Results
 -------
 
-The table gives every row of the specification and of the project's own configuration from the clean-clone CI run at commit 9592a0d (``bash .ci/run``, which runs ``signoff run`` on ``signoff/legrim.toml``). Each figure is the worst over the row's corners, and the mismatch rows are worst over 6 fixed-seed samples at each corner that they name. Every bench that holds the first integrator simulated its capacitance extraction, and the other blocks their schematics with estimated wire loads, although signoff labels every row "on the schematic". Rows that the run did not measure are left out and given below the table.
+The table gives every row of the specification and of the project's own configuration from the clean-clone CI run at commit 44acb01 (``bash .ci/run``, which runs ``signoff run`` on ``signoff/legrim.toml``). Each figure is the worst over the row's corners, and the mismatch rows are worst over 6 fixed-seed samples at each corner that they name. Every bench that holds the first integrator simulated its capacitance extraction, and the other blocks their schematics with estimated wire loads, although signoff labels every row "on the schematic". The run measured every row. The SNDR rows are the model's, fitted at each corner in the same run. The stretch SNDR of 84 dB is missed by 1.7 dB, and the ideal loop itself reads 83.88 dB on the same record, window and tone bin, so the stretch is out of reach for this noise transfer.
 
 .. list-table::
    :header-rows: 1
@@ -266,57 +266,97 @@ The table gives every row of the specification and of the project's own configur
      - met
    * - first OTA DC gain
      - at least 66 dB
-     - 71.554 dB
+     - 72.663 dB
      - fast_hot
      - met
    * - first OTA phase margin with its integrator load
      - at least 55 deg
-     - 66.234 deg
+     - 66.704 deg
      - fast_hot
      - met
    * - second OTA phase margin with its integrator load
      - at least 55 deg
-     - 66.199 deg
+     - 66.789 deg
      - fast_hot
      - met
    * - cycles from power-up until both OTAs' common modes settle
      - at most 32 cycles
-     - 16 cycles
-     - fast_hot
+     - 7 cycles
+     - slow_cold
      - met
    * - input offset after trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and -40 to 85 C
      - at most 1 mV
-     - 0.33456 mV
-     - tt sample 2
+     - 0.33394 mV
+     - tt sample 4
      - met
    * - input offset after trim, stretch
      - at most 0.5 mV
-     - 0.33456 mV
-     - tt sample 2
-     - met  (stretch)
+     - 0.33394 mV
+     - tt sample 4
+     - met (stretch)
    * - input offset before trim, reported
-     - no limit mV
-     - 2.5442 mV
+     - no limit
+     - 2.55 mV
      - tt sample 1
-     - measured  (stretch)
+     - measured (stretch)
    * - in-band input noise at 85 C, estimate from .noise plus kT/C
      - at most 20 uV
-     - 13.769 uV
+     - 13.746 uV
      - fast_hot temp=85
      - met
    * - power from vdd, the references and the bias input
      - at most 1.2 mW
-     - 1.0179 mW
+     - 1.0547 mW
      - tt
      - met
+   * - SNDR of the model, -6 dBFS tone at 1 kHz, 10 kHz band
+     - at least 80 dB
+     - 82.34 dB
+     - fast_hot
+     - met
+   * - SNDR of the model, stretch
+     - at least 84 dB
+     - 82.34 dB
+     - fast_hot
+     - missed (stretch)
+   * - model bitstream mean against the transistors' in the same bitstream run, x = -0.5, 0, +0.5 FS
+     - at most 0.02 FS
+     - 0.007812 FS
+     - tt xin=-0.5
+     - met
    * - area of the drawn first integrator, reported
-     - no limit um2
-     - 93252 um2
+     - no limit
+     - 94167 um2
      - the bounding box of legrim_int1
      - measured (stretch)
+   * - failures of the control logic's self-checking bench around the model
+     - at most 0
+     - 0
+     - tt
+     - met
+   * - unknown outputs of the control logic after reset, Icarus
+     - at most 0
+     - 0
+     - tt
+     - met
+   * - violations left by the control logic's routed layout
+     - at most 0
+     - 0
+     - tt
+     - met
+   * - worst setup slack of the control logic, slow corner, 5% derate
+     - at least 0 ns
+     - 1.123 ns
+     - tt
+     - met
+   * - worst hold slack of the control logic, fast corner, 5% derate
+     - at least 0 ns
+     - 0.136 ns
+     - tt
+     - met
    * - cal drift against code at 0, +-1, +-4, +-16 and +-31: worst departure from 6.4 mV a code
      - at most 10 %
-     - 7.8619 %
+     - 8.0451 %
      - fast_hot
      - met
    * - cal drift falls with every step of the swept codes (1 for monotonic)
@@ -324,34 +364,39 @@ The table gives every row of the specification and of the project's own configur
      - 1
      - slow_cold
      - met
+   * - input offset before trim without mismatch, at 27 C and 1.8 V, reported
+     - no limit
+     - 0.045622 mV
+     - tt
+     - measured (stretch)
    * - residual after trim of the first integrator with a 3 mV offset in series with the OTA gate
      - at most 1 mV
-     - 0.20646 mV
+     - 0.21569 mV
      - tt
      - met
    * - summing-node common mode against vcmx at the start of each cal window, entered from power-up
      - at most 30 mV
-     - 0.26983 mV
+     - 0.28922 mV
      - slow_cold sample 6
      - met
    * - Vds - Vdsat of the OTA1 tail at the start of each cal window, entered from power-up
      - at least 0 V
-     - 0.095979 V
-     - fast_hot sample 1
+     - 0.061822 V
+     - fast_hot sample 6
      - met
    * - first integrator, 0.48 V differential step: settling error 180 ns into phase 2 against the end of the phase
      - at most 0.0001
-     - 4.1668e-07
+     - 6.2502e-07
      - tt
      - met
    * - first integrator, 0.48 V differential step: error 180 ns into phase 2 against the ideal charge transfer
      - at most 0.001
-     - 8.6419e-05
+     - 5.1731e-05
      - tt
      - met
    * - least Vds - Vdsat of the first OTA's stack with the input common mode 50 mV off 0.8 V
      - at least 0.05 V
-     - 0.0651 V
+     - 0.0822 V
      - slow_cold xcm=0.75
      - met
    * - bitstream mean error at x = +0.5 with the input common mode 50 mV off 0.8 V
@@ -360,6 +405,11 @@ The table gives every row of the specification and of the project's own configur
      - slow_cold xcm=0.85 xin=0.5
      - met
    * - reset cycles inside the 256-cycle window, counted from the release of rst
+     - at most 0
+     - 0
+     - tt xin=-0.5
+     - met
+   * - window cycles whose decision disagrees with the sign of the second integrator's output at the strobe, inputs over 10 mV
      - at most 0
      - 0
      - tt xin=-0.5
@@ -396,13 +446,13 @@ The table gives every row of the specification and of the project's own configur
      - met
    * - first integrator output common mode against vcmr at the end of phase 1, cycle 40 after power-up
      - at most 30 mV
-     - 30.628 mV
-     - fast_hot sample 4
-     - missed
+     - 12.025 mV
+     - slow_cold sample 2
+     - met
    * - first integrator output common mode against vcmr at the end of phase 2, cycle 40 after power-up
      - at most 30 mV
-     - 21.309 mV
-     - slow_cold sample 4
+     - 16.28 mV
+     - fast_hot sample 1
      - met
 
 Power at each corner
@@ -445,5 +495,3 @@ The specification states power at the typical corner only. The table gives the p
      - 1.244 mW
 
 At fast_hot the macro draws 0.614 mA from vdd at 1.98 V, which an integration must size its supply for.
-
-The model's SNDR (-6 dBFS tone at 977 Hz, 65,536 cycles, 10 kHz band) read 82.72 dB at tt and 82.49 dB at fast_hot in single runs of ``signoff sim signoff/legrim.toml model_sndr`` at commit 6594ffa, against at least 80 dB. The control logic's rows were met by single runs of ctrl_bench, ctrl_reset and ctrl_flow: 0 failures, 0 unknown outputs, 0 route violations, 1.123 ns of setup slack at the slow corner and 0.136 ns of hold slack at the fast corner. The row of the first integrator's output common mode at the end of phase 1 read 29.66 mV against 30 mV at fast_hot sample 4 in the CI run at commit 8265807, with legrim_ctrl's reset release in the start-up bench.

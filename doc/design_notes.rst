@@ -580,13 +580,15 @@ Reset release after power-up under mismatch
 
    After the phase-1 common-mode mend (commit b0cae2f), 5 of 12 samples read 34 or 35 settle_cycles, fast_hot sample 4 and slow_cold samples 1, 3, 4, 5 and 6 (``signoff sim signoff/legrim.toml startup --corner fast_hot --samples 6`` and the same at slow_cold). Every other sample settled in 7 to 10 cycles.
 
+   In the CI run at commit 44acb01, with vcmr's climber moved between p1 and p1b, slow_cold sample 4 read 34 as well, so 6 of 12 samples read 34 or 35 settle_cycles. The output common mode at cycle 40 read at most 12.03 mV at the end of phase 1 (slow_cold sample 2) and 16.28 mV at the end of phase 2 (fast_hot sample 1).
+
 Layout of the first integrator
 ------------------------------
 
 The entries below come from DRC and LVS runs of each drawn cell through scratch configurations of kind analog (``signoff run ... --only drc,lvs`` and ``signoff extract``) while the cells were drawn.
 
 Systematic offset of the drawn core
-   In a CI run before the merged extraction, the offsets before trim of the six tt samples were 2.54, 3.74, 5.47, 2.16 and 1.33 mV with trim codes -5, -7, -11, -4 and -3, and 0.43 mV with code +1, a mean about three standard errors from zero, which pointed at an asymmetry of the drawn core. Without mismatch at tt the offset before trim reads 0.0004 mV on the schematic integrator (``signoff sim signoff/legrim.toml trim --corner tt --schematic --samples 0`` at commit f28fe2f), 0.0609 mV on the merged extraction at commit 734174d and 0.0502 mV on the extraction at commit b0cae2f (the same command without ``--schematic``). The drawn core adds 0.05 mV, a tenth of the 0.5 mV for which the layout would be mended, so the layout is unchanged. In the CI run at commit 8265807 the six tt samples on the merged extraction took codes +3, -13, +1, +2, -3 and -2, three offsets of each sign, with a median 0.19 mV from zero. The row offset_untrimmed_systematic reports the figure without mismatch in every sign-off run.
+   In a CI run before the merged extraction, the offsets before trim of the six tt samples were 2.54, 3.74, 5.47, 2.16 and 1.33 mV with trim codes -5, -7, -11, -4 and -3, and 0.43 mV with code +1, a mean about three standard errors from zero, which pointed at an asymmetry of the drawn core. Without mismatch at tt the offset before trim reads 0.0004 mV on the schematic integrator (``signoff sim signoff/legrim.toml trim --corner tt --schematic --samples 0`` at commit f28fe2f), 0.0609 mV on the merged extraction at commit 734174d and 0.0502 mV on the extraction at commit b0cae2f (the same command without ``--schematic``). The drawn core adds 0.05 mV, a tenth of the 0.5 mV for which the layout would be mended, so the layout is unchanged. In the CI run at commit 8265807 the six tt samples on the merged extraction took codes +3, -13, +1, +2, -3 and -2, three offsets of each sign, with a median 0.19 mV from zero. In the CI run at commit 44acb01, after the phase-1 common-mode mend, they took codes +5, +2, +3, -5, +7 and -1, a mean offset of 0.85 mV on the side of the positive codes, within one standard error of zero, and the row read 0.046 mV. The row offset_untrimmed_systematic reports the figure without mismatch in every sign-off run.
 
 Dummy fingers counted as devices
    LVS found one NMOS too many in legrim_ota1. A dummy finger with source and drain on the tail but its gate on vss is not a shorted dummy. Every dummy now has its gate, source and drain on one net, which netgen drops.

@@ -54,39 +54,40 @@ The behavioural model (`model/legrim_modulator.sv`, real-number SystemVerilog fo
 
 ## Results
 
-Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/legrim.toml` and `signoff/legrim_int1.toml`) at commit 8265807. Every bench that holds the first integrator simulates the project's merged extraction of it, and the other blocks are their schematics with estimated wire loads. The bitstream and startup benches run with legrim_ctrl in d_cosim, and every loop bench integrates at gear with reltol 5e-4. The table is the one that the run leaves in `build/signoff/legrim/spec/table.md`, where signoff labels every row of a configuration of kind models "on the schematic" although the runs include the extraction (the cells file of each run says so). It gives the worst value over the row's corners, with mismatch rows worst over 6 fixed-seed samples at each corner that they name.
+Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/legrim.toml` and `signoff/legrim_int1.toml`) at commit 44acb01. Every bench that holds the first integrator simulates the project's merged extraction of it, and the other blocks are their schematics with estimated wire loads. The bitstream and startup benches run with legrim_ctrl in d_cosim, and every loop bench integrates at gear with reltol 5e-4. The table is the one that the run leaves in `build/signoff/legrim/spec/table.md`, where signoff labels every row of a configuration of kind models "on the schematic" although the runs include the extraction (the cells file of each run says so). It gives the worst value over the row's corners, with mismatch rows worst over 6 fixed-seed samples at each corner that they name.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| bitstream mean error, 256 cycles after 32, x = -0.5, 0, +0.5 FS, typical corner | at most 0.02 | 0 | FS | tt xin=-0.5 | 0 | 0 | met on the schematic |
-| bitstream mean error, 256 cycles after 32, x = -0.5, 0, +0.5 FS | at most 0.02 | 0 | FS | tt xin=-0.5 | 0 | 0 | met on the schematic |
-| first OTA DC gain | at least 66 | 71.554 | dB | fast_hot | 71.554 | 80.056 | met on the schematic |
-| first OTA phase margin with its integrator load | at least 55 | 66.234 | deg | fast_hot | 66.234 | 69.58 | met on the schematic |
-| second OTA phase margin with its integrator load | at least 55 | 66.199 | deg | fast_hot | 66.199 | 68.037 | met on the schematic |
+| bitstream mean error, 256 cycles after 32, x = -0.5, 0, +0.5 FS, typical corner | at most 0.02 | 0.007812 | FS | tt xin=-0.5 | 0 | 0.007812 | met on the schematic |
+| bitstream mean error, 256 cycles after 32, x = -0.5, 0, +0.5 FS | at most 0.02 | 0.007812 | FS | tt xin=-0.5 | 0 | 0.007812 | met on the schematic |
+| first OTA DC gain | at least 66 | 72.663 | dB | fast_hot | 72.663 | 80.078 | met on the schematic |
+| first OTA phase margin with its integrator load | at least 55 | 66.704 | deg | fast_hot | 66.704 | 70.378 | met on the schematic |
+| second OTA phase margin with its integrator load | at least 55 | 66.789 | deg | fast_hot | 66.789 | 69.584 | met on the schematic |
 | cycles from power-up until both OTAs' common modes settle | at most 32 | 7 | cycles | slow_cold | 6 | 7 | met on the schematic |
-| input offset after trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and -40 to 85 C | at most 1 | 0.36802 | mV | tt sample 1 | 0.1362 | 0.36802 | met on the schematic |
-| input offset after trim, stretch | at most 0.5 | 0.36802 | mV | tt sample 1 | 0.1362 | 0.36802 | met on the schematic (stretch) |
-| input offset before trim, reported | no limit | 1.2693 | mV | tt sample 1 | 0.32837 | 6.479 | measured on the schematic (stretch) |
-| in-band input noise at 85 C, estimate from .noise plus kT/C | at most 20 | 13.769 | uV | fast_hot temp=85 | 12.771 | 13.769 | met on the schematic |
-| power from vdd, the references and the bias input | at most 1.2 | 1.0199 | mW | tt | 1.0199 | 1.0199 | met on the schematic |
-| SNDR of the model, -6 dBFS tone at 1 kHz, 10 kHz band | at least 80 | 82.29 | dB | slow_hot | 82.29 | 82.71 | met on the schematic |
-| SNDR of the model, stretch | at least 84 | 82.29 | dB | slow_hot | 82.29 | 82.71 | missed on the schematic (stretch) |
-| model bitstream mean against the transistors' in the same bitstream run, x = -0.5, 0, +0.5 FS | at most 0.02 | 0.007812 | FS | slow_cold xin=-0.5 | 0 | 0.007812 | met on the schematic |
-| area of the drawn first integrator, reported | no limit | 93252 | um2 | the bounding box of legrim_int1 | 93252 | 93252 | measured (stretch) |
+| input offset after trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and -40 to 85 C | at most 1 | 0.33394 | mV | tt sample 4 | 0.060719 | 0.33394 | met on the schematic |
+| input offset after trim, stretch | at most 0.5 | 0.33394 | mV | tt sample 4 | 0.060719 | 0.33394 | met on the schematic (stretch) |
+| input offset before trim, reported | no limit | 2.55 | mV | tt sample 1 | 0.46083 | 3.5279 | measured on the schematic (stretch) |
+| in-band input noise at 85 C, estimate from .noise plus kT/C | at most 20 | 13.746 | uV | fast_hot temp=85 | 12.773 | 13.746 | met on the schematic |
+| power from vdd, the references and the bias input | at most 1.2 | 1.0547 | mW | tt | 1.0547 | 1.0547 | met on the schematic |
+| SNDR of the model, -6 dBFS tone at 1 kHz, 10 kHz band | at least 80 | 82.34 | dB | fast_hot | 82.34 | 83.43 | met on the schematic |
+| SNDR of the model, stretch | at least 84 | 82.34 | dB | fast_hot | 82.34 | 83.43 | missed on the schematic (stretch) |
+| model bitstream mean against the transistors' in the same bitstream run, x = -0.5, 0, +0.5 FS | at most 0.02 | 0.007812 | FS | tt xin=-0.5 | 0 | 0.007812 | met on the schematic |
+| area of the drawn first integrator, reported | no limit | 94167 | um2 | the bounding box of legrim_int1 | 94167 | 94167 | measured (stretch) |
 | failures of the control logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs of the control logic after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | violations left by the control logic's routed layout | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the control logic, slow corner, 5% derate | at least 0 | 1.123 | ns | tt | 1.123 | 1.123 | met |
 | worst hold slack of the control logic, fast corner, 5% derate | at least 0 | 0.136 | ns | tt | 0.136 | 0.136 | met |
-| cal drift against code at 0, +-1, +-4, +-16 and +-31: worst departure from 6.4 mV a code | at most 10 | 7.8622 | % | fast_hot | 5.4996 | 7.8622 | met on the schematic |
+| cal drift against code at 0, +-1, +-4, +-16 and +-31: worst departure from 6.4 mV a code | at most 10 | 8.0451 | % | fast_hot | 5.2906 | 8.0451 | met on the schematic |
 | cal drift falls with every step of the swept codes (1 for monotonic) | at least 1 | 1 |  | slow_cold | 1 | 1 | met on the schematic |
-| residual after trim of the first integrator with a 3 mV offset in series with the OTA gate | at most 1 | 0.20658 | mV | tt | 0.20658 | 0.20658 | met on the schematic |
-| summing-node common mode against vcmx at the start of each cal window, entered from power-up | at most 30 | 0.26874 | mV | slow_cold sample 1 | 0.025814 | 0.26874 | met on the schematic |
-| Vds - Vdsat of the OTA1 tail at the start of each cal window, entered from power-up | at least 0 | 0.096204 | V | fast_hot sample 1 | 0.096204 | 0.23154 | met on the schematic |
-| first integrator, 0.48 V differential step: settling error 180 ns into phase 2 against the end of the phase | at most 0.0001 | 4.1668e-07 |  | tt | 0 | 4.1668e-07 | met on the schematic |
-| first integrator, 0.48 V differential step: error 180 ns into phase 2 against the ideal charge transfer | at most 0.001 | 8.6378e-05 |  | tt | 8.8752e-06 | 8.6378e-05 | met on the schematic |
-| least Vds - Vdsat of the first OTA's stack with the input common mode 50 mV off 0.8 V | at least 0.05 | 0.0651 | V | slow_cold xcm=0.75 | 0.0651 | 0.0659 | met on the schematic |
-| bitstream mean error at x = +0.5 with the input common mode 50 mV off 0.8 V | at most 0.02 | 0 | FS | slow_cold xcm=0.75 xin=0.5 | 0 | 0 | met on the schematic |
+| input offset before trim without mismatch, at 27 C and 1.8 V, reported | no limit | 0.045622 | mV | tt | 0.045622 | 0.045622 | measured on the schematic (stretch) |
+| residual after trim of the first integrator with a 3 mV offset in series with the OTA gate | at most 1 | 0.21569 | mV | tt | 0.21569 | 0.21569 | met on the schematic |
+| summing-node common mode against vcmx at the start of each cal window, entered from power-up | at most 30 | 0.28922 | mV | slow_cold sample 6 | 0.036749 | 0.28922 | met on the schematic |
+| Vds - Vdsat of the OTA1 tail at the start of each cal window, entered from power-up | at least 0 | 0.061822 | V | fast_hot sample 6 | 0.061822 | 0.15526 | met on the schematic |
+| first integrator, 0.48 V differential step: settling error 180 ns into phase 2 against the end of the phase | at most 0.0001 | 6.2502e-07 |  | tt | 0 | 6.2502e-07 | met on the schematic |
+| first integrator, 0.48 V differential step: error 180 ns into phase 2 against the ideal charge transfer | at most 0.001 | 5.1731e-05 |  | tt | 4.3876e-05 | 5.1731e-05 | met on the schematic |
+| least Vds - Vdsat of the first OTA's stack with the input common mode 50 mV off 0.8 V | at least 0.05 | 0.0822 | V | slow_cold xcm=0.75 | 0.0822 | 0.0834 | met on the schematic |
+| bitstream mean error at x = +0.5 with the input common mode 50 mV off 0.8 V | at most 0.02 | 0.007812 | FS | slow_cold xcm=0.85 xin=0.5 | 0 | 0.007812 | met on the schematic |
 | reset cycles inside the 256-cycle window, counted from the release of rst | at most 0 | 0 |  | tt xin=-0.5 | 0 | 0 | met on the schematic |
 | window cycles whose decision disagrees with the sign of the second integrator's output at the strobe, inputs over 10 mV | at most 0 | 0 |  | tt xin=-0.5 | 0 | 0 | met on the schematic |
 | comparator input offset at 0.8 V common mode, binary search over 12 cycles | at most 100 | 77.901 | mV | fast_hot sample 2 | 3.9424 | 77.901 | met on the schematic |
@@ -95,10 +96,10 @@ Every figure below comes from the CI run (`bash .ci/run` on a clean clone with a
 | strobe rise after the last phase-2 edge | at least 1 | 2.192 | ns | fast_hot sample 1 | 2.192 | 4.983 | met on the schematic |
 | p1d and p2d after p1 and p2, least of the rising and falling edges | at least 2 | 2.411 | ns | fast_hot sample 2 | 2.411 | 3.352 | met on the schematic |
 | p1d and p2d after p1 and p2, greatest of the rising and falling edges | at most 4 | 3.572 | ns | slow_cold sample 2 | 2.482 | 3.572 | met on the schematic |
-| first integrator output common mode against vcmr at the end of phase 1, cycle 40 after power-up | at most 30 | 29.664 | mV | fast_hot sample 4 | 2.4604 | 29.664 | met on the schematic |
-| first integrator output common mode against vcmr at the end of phase 2, cycle 40 after power-up | at most 30 | 21.661 | mV | slow_cold sample 4 | 1.4546 | 21.661 | met on the schematic |
+| first integrator output common mode against vcmr at the end of phase 1, cycle 40 after power-up | at most 30 | 12.025 | mV | slow_cold sample 2 | 0.65719 | 12.025 | met on the schematic |
+| first integrator output common mode against vcmr at the end of phase 2, cycle 40 after power-up | at most 30 | 16.28 | mV | fast_hot sample 1 | 0.34268 | 16.28 | met on the schematic |
 
-Both configurations ended SIGNOFF PASS. The planted Ahuja fault (capacitors tied to the opposite side's cascode source) fails ota1_phase_margin, the planted 31-cycle calibration window fails ctrl_bench, and the planted layout fault fails LVS of legrim_int1, in the same run. The drawn cell's own configuration passed DRC, LVS, the match of the project's extraction and the first OTA's phase margin on it (66.2° worst, at fast_hot). No decision in the 12 bitstream runs and the 2 input common-mode runs disagreed with the sign of the second integrator's output by more than 10 mV. The second integrator's output stayed between -0.57 and +0.54 V differential at the strobe over those runs, inside the ideal loop's -0.61 to +0.61 V at x = ±0.5, and the first integrator's between -0.84 and +0.78 V. The first integrator's output common mode at the end of phase 1 is met with 0.34 mV to spare at fast_hot sample 4. The stretch SNDR of 84 dB is missed, and the list in `signoff/pending` gives its reason and every part not yet built.
+Both configurations ended SIGNOFF PASS. The planted Ahuja fault (capacitors tied to the opposite side's cascode source) fails ota1_phase_margin, the planted 31-cycle calibration window fails ctrl_bench, and the planted layout fault fails LVS of legrim_int1, in the same run. The drawn cell's own configuration passed DRC, LVS, the match of the project's extraction and the first OTA's phase margin on it (66.7° worst, at fast_hot). No decision in the 12 bitstream runs and the 2 input common-mode runs disagreed with the sign of the second integrator's output by more than 10 mV. The first integrator's output common mode is at most 12.0 mV from vcmr at the end of phase 1 and 16.3 mV at the end of phase 2 over the mismatch samples, against 30 mV, since the load replica's sink works at the tail's Vds and a dummy gate on each amplifier's cmfb1 takes back the refresh switches' charge (design notes, Output common mode at the end of phase 1). Without mismatch the offset before trim is 0.046 mV at tt on the extraction. The stretch SNDR of 84 dB is missed, and the list in `signoff/pending` gives its reason and every part not yet built.
 
 ## Drawn first integrator
 
@@ -106,7 +107,7 @@ Both configurations ended SIGNOFF PASS. The planted Ahuja fault (capacitors tied
 
 legrim_int1 is drawn by `layout/legrim_int1.py`, which places the cells of `layout/ota1.py` (OTA1 and its CMFB), `layout/switches.py` (the switch and decode rows of the integrator and the trim DAC) and `layout/arrays.py` (the Cs1 and Ci1 array, the trim DAC's array and the atest resistors), with the kit's devices drawn by `layout/devices.py`. Devices are placed by hand and wired point to point. The input pair, the PMOS loads and the sinks are folded into rows of two-finger units in common-centroid order with a dummy finger at each row end, inside guard rings. The 28 units of Cs1 and Ci1 share one 4 × 7 array with the centroids of all four groups on one point and a ring of 26 shorted dummies. Each row of the array holds one side's units, so no plate's tab crosses the other side's buses, and the top plates' wiring is matched between the sides, because a top plate swings from vcmx to the summing-node common mode every phase 2. The 62 trim units sit in their own array beside the amplifier, with a dummy ring and the bridge units in its corners. The OTA gates (ota_inp, ota_inm) and the summing nodes (sump, sumn) are separate pins, which legrim_modulator joins, so the OTA benches break the loop at the cell boundary on the extraction too. The picture is drawn by `make picture`.
 
-`make layout` also extracts the cell's capacitance in Magic (`layout/pex.tcl`), with the inner nets named as in the schematic, and merges the parallel fingers of each device into one instance whose m and mult equal the finger count (`legrim/parallel_devices.py`), so the kit draws each device's mismatch once. This netlist, `build/pex/legrim_int1.spice`, is what every other bench simulates, at about 1.2 times the schematic's cost per time point against 2.4 times for a netlist with one instance per finger (design notes, section Layout of the first integrator). `signoff/legrim_int1.toml` holds the drawn cell: DRC in the kit's KLayout deck and in Magic, LVS against `circuits/legrim_int1.spice` with its children, the match of the project's extraction against the schematic, the first OTA's phase margin on it, and the planted layout fault (a Ci1 unit wired to the wrong side), which must fail LVS. The cell is 224.3 × 415.7 µm, 93,252 µm².
+`make layout` also extracts the cell's capacitance in Magic (`layout/pex.tcl`), with the inner nets named as in the schematic, and merges the parallel fingers of each device into one instance whose m and mult equal the finger count (`legrim/parallel_devices.py`), so the kit draws each device's mismatch once. This netlist, `build/pex/legrim_int1.spice`, is what every other bench simulates, at about 1.2 times the schematic's cost per time point against 2.4 times for a netlist with one instance per finger (design notes, section Layout of the first integrator). `signoff/legrim_int1.toml` holds the drawn cell: DRC in the kit's KLayout deck and in Magic, LVS against `circuits/legrim_int1.spice` with its children, the match of the project's extraction against the schematic, the first OTA's phase margin on it, and the planted layout fault (a Ci1 unit wired to the wrong side), which must fail LVS. The cell is 224.3 × 419.8 µm, 94,167 µm².
 
 ## Using it
 
@@ -123,25 +124,27 @@ The project needs these tools on the machine: ngspice 45, Magic, Netgen, GNU mak
 
 ## CPU
 
-Each deck prints the simulator's processor time as `cpu_seconds` at its end, the bitstream bench's post script prints its own as `post_cpu_seconds` (the model's fits are simulations of their own), and each command bench prints the time of itself and its simulations. `make test` adds them up after the sign-off runs (`python3 -m legrim.cpu table build/signoff/legrim build/signoff/legrim_int1`). The figures below are that table from the CI run named under Results, on this machine's 8 cores with `-j 8`, so eight runs went at once for most of it and each ran about half as fast as alone. The whole of `.ci/run` took 64 minutes of wall time (3,845 s) and the runs 479 CPU-minutes. Cycles are the `cycles_simulated` that each bench prints: first-integrator cycles for the trim benches and int1_step, modulator cycles for the others.
+Each deck prints the simulator's processor time as `cpu_seconds` at its end, the bitstream bench's post script prints its own as `post_cpu_seconds` (the model's fits are simulations of their own), and each command bench prints the time of itself and its simulations. `make test` adds them up after the sign-off runs (`python3 -m legrim.cpu table build/signoff/legrim build/signoff/legrim_int1`). The figures below are that table from the CI run named under Results, on this machine's 8 cores with `-j 8`, so eight runs went at once for most of it and each ran about half as fast as alone. The whole of `.ci/run` took about 61 minutes of wall time and the runs 449 CPU-minutes. Cycles are the `cycles_simulated` that each bench prints: first-integrator cycles for the trim benches and int1_step, modulator cycles for the others.
 
 | Bench | Runs | Cycles | CPU-minutes | Longest run (min) |
 |---|---|---|---|---|
-| bitstream (35 reset + 32 + 256 cycles) | 14 | 4,522 | 196.9 | 15.7 |
-| trim (first integrator, 474 cycles a sample) | 18 | 8,532 | 174.7 | 11.8 |
-| startup (42.6 cycles) | 16 | 681 | 50.2 | 3.8 |
-| trim_cal_sweep (first integrator) | 2 | 826 | 16.2 | 9.1 |
-| clkgen_tran (10 cycles) | 12 | 121 | 10.0 | 0.9 |
-| trim_offset_case (first integrator) | 1 | 474 | 9.0 | 9.0 |
-| power | 1 | 99 | 8.5 | 8.5 |
-| int1_step (first integrator) | 2 | 51 | 7.1 | 3.6 |
-| comparator_offset | 18 | 216 | 2.8 | 0.2 |
-| ctrl_flow | 1 | none | 1.7 | 1.7 |
-| model_sndr (65,536 + 1,024 model cycles a run) | 4 | model only | 0.8 | 0.3 |
-| ota1_ac, ota2_ac, noise, ctrl_bench, ctrl_reset and the planted faults | 24 | none | 1.0 | 0.1 |
-| total | 113 | 13,051 equivalents | 478.9 | |
+| bitstream (35 reset + 32 + 256 cycles) | 14 | 4,522 | 185.3 | 13.6 |
+| trim (first integrator, 474 cycles a sample) | 19 | 9,006 | 153.5 | 9.5 |
+| startup (42.6 cycles) | 16 | 681 | 40.2 | 2.8 |
+| trim_cal_sweep (first integrator) | 2 | 826 | 12.3 | 6.5 |
+| ota1_ac, with the Ahuja fault's runs | 13 | none | 15.5 | 1.6 |
+| clkgen_tran (10 cycles) | 12 | 121 | 8.4 | 0.8 |
+| trim_offset_case (first integrator) | 1 | 474 | 7.7 | 7.7 |
+| model_sndr (65,536 + 1,024 model cycles a run) | 4 | model only | 7.1 | 2.2 |
+| power | 1 | 99 | 6.4 | 6.4 |
+| int1_step (first integrator) | 2 | 51 | 6.1 | 3.1 |
+| comparator_offset | 18 | 216 | 2.5 | 0.1 |
+| ota2_ac | 4 | none | 1.6 | 0.5 |
+| ctrl_flow | 1 | none | 1.5 | 1.5 |
+| noise, ctrl_bench, ctrl_reset and the calibration-window fault | 7 | none | 0.1 | 0.0 |
+| total | 114 | 13,406 equivalents | 448.6 | |
 
-With a first-integrator cycle counted as 0.75 of a modulator cycle, the run simulates about 13,050 modulator-cycle equivalents. A modulator cycle cost 2.6 CPU-seconds in the bitstream runs and a first-integrator cycle 1.2 in the trim runs, with eight runs going. Against the run at commit 9592a0d (596 CPU-minutes), the merged extraction halved the trim rows' cost, while gear at reltol 5e-4, which the comparator's decisions need, takes 2.4 times the time points in every loop run. The total is over the 200 CPU-minutes that a two-core machine can carry inside CI's 120 minutes, so `ci_time` is on the pending list with these figures.
+With a first-integrator cycle counted as 0.75 of a modulator cycle, the run simulates about 13,400 modulator-cycle equivalents. A modulator cycle cost 2.5 CPU-seconds in the bitstream runs and a first-integrator cycle 1.0 in the trim runs, with eight runs going. Since the run at commit 8265807 (479 CPU-minutes) the trim rows gained the sample without mismatch and the fits of ota1_ac and ota2_ac their output sweeps. The total is over the 200 CPU-minutes that a two-core machine can carry inside CI's 120 minutes, so `ci_time` is on the pending list with these figures.
 
 ## Layout of the repository
 
