@@ -206,14 +206,20 @@ def printed(name, text):
     return float(found[0])
 
 
-def step_slew(path):
-    """Slew rate of each output in V/us, from the 30 to 70% part of its step."""
+def wrdata_pairs(path, what):
+    """Two vectors of ngspice's wrdata, each beside its own scale column, at ten points or more."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ModelError(f"cannot read {path}: {error}") from None
     if data.shape[1] != 4 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: not a record of two outputs")
+        raise ModelError(f"{path}: not {what}")
+    return data
+
+
+def step_slew(path):
+    """Slew rate of each output in V/us, from the 30 to 70% part of its step."""
+    data = wrdata_pairs(path, "a record of two outputs")
     time = data[:, 0]
     rates = []
     for column in (1, 3):
@@ -240,12 +246,7 @@ def incremental_gain(path):
 
     The record is the sweep's wrdata of the differential gate and output voltages.
     """
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ModelError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != 4 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: not a sweep of the gate and output voltages")
+    data = wrdata_pairs(path, "a sweep of the gate and output voltages")
     if np.any(data[:, 0] != data[:, 2]) or np.any(np.diff(data[:, 0]) <= 0):
         raise ModelError(f"{path}: the sweep columns differ or do not increase")
     gate, output = data[:, 1], data[:, 3]

@@ -2,11 +2,10 @@
 
 import argparse
 import math
-import re
 import sys
-from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from legrim import curves
+
 STATES = (("o1", "ota1_swing_v"), ("o2", "ota2_swing_v"))
 FULL_SCALE = 0.8
 
@@ -17,15 +16,9 @@ class RangeError(ValueError):
 
 def figures(path):
     try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise RangeError(f"cannot read {path}: {error}") from None
-    found = {}
-    for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", text, re.MULTILINE):
-        if name in found:
-            raise RangeError(f"{path}: {name} is printed twice")
-        found[name] = float(value)
-    return found
+        return curves.named_figures(path)
+    except curves.CurveError as error:
+        raise RangeError(str(error)) from None
 
 
 def ranges(path):
