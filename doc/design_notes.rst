@@ -46,7 +46,7 @@ CMFB charge injection
    The output common mode was 23 mV off at tt. The CMFB switches are now minimum-size 0.42 µm LVT transmission gates.
 
 False operating point of the loop-gain decks
-   After the phase-1 common-mode mend, ota1_ac at slow_cold and xcm = 0.85 read a loop gain below 1 in its phase-1 and frozen networks (``signoff sim signoff/legrim.toml ota1_ac --corner slow_cold --samples 0``). The dummy gates alone and the bias change alone each did the same. The operating point had vcmx at -0.49 V and the summing nodes at -0.54 V, the false solution that the deck's nodeset on vcmx had steered away from until then. Below ground the summing nodes turn on the NMOS halves of the off switches to vcmx, and the ideal source of each summing node's DC path then holds vcmx down. Each DC path of ota1_ac, ota2_ac and noise now has 10 MΩ in series, which cannot carry the vcmx branch's current, so that solution cannot hold. At 85 °C the leakage through the resistors moves the summing nodes by under 0.1 mV. ota1_ac then read 70.38° and 80.0 dB at slow_cold, 66.70° and 72.66 dB at fast_hot, 68.69° and 80.08 dB at tt and an input common-mode headroom of 0.0822 V at slow_cold (``signoff sim signoff/legrim.toml ota1_ac --corner C --samples 0`` in the working state after commit b0cae2f).
+   After the phase-1 common-mode mend, ota1_ac at slow_cold and xcm = 0.85 read a loop gain below 1 in its phase-1 and frozen networks (``signoff sim signoff/legrim.toml ota1_ac --corner slow_cold --samples 0``). The dummy gates alone and the bias change alone each did the same. The operating point had vcmx at -0.49 V and the summing nodes at -0.54 V, the false solution that the deck's nodeset on vcmx had steered away from until then. Below ground the summing nodes turn on the NMOS halves of the off switches to vcmx, and the ideal source of each summing node's DC path then holds vcmx down. Each DC path of ota1_ac, ota2_ac and noise now has 10 MΩ in series, which cannot carry the vcmx branch's current, so that solution cannot hold. At 85 °C the leakage through the resistors moves the summing nodes by under 0.1 mV. ota1_ac then read 70.38° and 80.0 dB at slow_cold, 66.70° and 72.66 dB at fast_hot, 68.69° and 80.08 dB at tt and an input common-mode headroom of 0.0822 V at slow_cold (``signoff sim signoff/legrim.toml ota1_ac --corner C --samples 0`` on the decks of commit 22b5152).
 
 Comparator and clock generator
 ------------------------------
