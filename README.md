@@ -99,7 +99,7 @@ Every figure below comes from the CI run (`bash .ci/run` on a clean clone with a
 | first integrator output common mode against vcmr at the end of phase 1, cycle 40 after power-up | at most 30 | 12.025 | mV | slow_cold sample 2 | 0.65719 | 12.025 | met on the schematic |
 | first integrator output common mode against vcmr at the end of phase 2, cycle 40 after power-up | at most 30 | 16.28 | mV | fast_hot sample 1 | 0.34268 | 16.28 | met on the schematic |
 
-Both configurations ended SIGNOFF PASS. The planted Ahuja fault (capacitors tied to the opposite side's cascode source) fails ota1_phase_margin, the planted 31-cycle calibration window fails ctrl_bench, and the planted layout fault fails LVS of legrim_int1, in the same run. The drawn cell's own configuration passed DRC, LVS, the match of the project's extraction and the first OTA's phase margin on it (66.7° worst, at fast_hot). No decision in the 12 bitstream runs and the 2 input common-mode runs disagreed with the sign of the second integrator's output by more than 10 mV. The second integrator's output stayed between -0.57 and +0.56 V differential at the strobe over those runs, inside the ideal loop's -0.61 to +0.61 V at x = ±0.5, and the first integrator's between -0.83 and +0.81 V. The first integrator's output common mode is at most 12.0 mV from vcmr at the end of phase 1 and 16.3 mV at the end of phase 2 over the mismatch samples, against 30 mV, since the load replica's sink works at the tail's Vds and a dummy gate on each amplifier's cmfb1 takes back the refresh switches' charge (design notes, Output common mode at the end of phase 1). Without mismatch the offset before trim is 0.046 mV at tt on the extraction. The stretch SNDR of 84 dB is missed, and the list in `signoff/pending` gives its reason and every part not yet built.
+Both configurations ended SIGNOFF PASS. The planted Ahuja fault (capacitors tied to the opposite side's cascode source) fails ota1_phase_margin, the planted 31-cycle calibration window fails ctrl_bench, and the planted layout fault fails LVS of legrim_int1, in the same run. The drawn cell's own configuration passed DRC, LVS, the match of the project's extraction and the first OTA's phase margin on it (66.7° worst, at fast_hot). No decision in the 12 bitstream runs and the 2 input common-mode runs disagreed with the sign of the second integrator's output by more than 10 mV. The second integrator's output stayed between -0.57 and +0.56 V differential at the strobe over those runs, inside the ideal loop's -0.61 to +0.61 V at x = ±0.5, and the first integrator's between -0.83 and +0.81 V, in the second clean-clone CI run at commit b1db0e3, whose rows match this table. The first integrator's output common mode is at most 12.0 mV from vcmr at the end of phase 1 and 16.3 mV at the end of phase 2 over the mismatch samples, against 30 mV, since the load replica's sink works at the tail's Vds and a dummy gate on each amplifier's cmfb1 takes back the refresh switches' charge (design notes, Output common mode at the end of phase 1). Without mismatch the offset before trim is 0.046 mV at tt on the extraction. The stretch SNDR of 84 dB is missed, and the list in `signoff/pending` gives its reason and every part not yet built.
 
 ## Drawn first integrator
 
