@@ -244,7 +244,7 @@ The integrator peaks are differential voltages at the strobe. The model clips ea
 Results
 -------
 
-The table gives every row of the specification and of the project's own configuration from the clean-clone CI run at commit 44acb01 (``bash .ci/run``, which runs ``signoff run`` on ``signoff/legrim.toml``). Each figure is the worst over the row's corners, and the mismatch rows are worst over 6 fixed-seed samples at each corner that they name. Every bench that holds the first integrator simulated its capacitance extraction, and the other blocks their schematics with estimated wire loads, although signoff labels every row "on the schematic". The run measured every row. The SNDR rows are the model's, fitted at each corner in the same run. The stretch SNDR of 84 dB is missed by 1.7 dB, and the ideal loop itself reads 83.88 dB on the same record, window and tone bin, so the stretch is out of reach for this noise transfer.
+The table gives every row of the specification and of the project's own configuration from the clean-clone CI run at commit 44acb01 (``bash .ci/run``, which runs ``signoff run`` on ``signoff/legrim.toml``). Each figure is the worst over the row's corners, and the mismatch rows are worst over 6 fixed-seed samples at each corner that they name. Every bench that holds the first integrator simulated its capacitance extraction, and the other blocks their schematics with estimated wire loads, although signoff labels every row "on the schematic". The run measured every row. The SNDR rows are the model's, fitted at each corner in the same run. The stretch SNDR of 84 dB is missed by 1.7 dB, and the ideal loop itself reads 83.88 dB on the same record, window and tone bin, so the stretch is out of reach for this noise transfer. The noise row integrates the amplifier's input-referred noise from 20 Hz to 10 kHz.
 
 .. list-table::
    :header-rows: 1

@@ -54,7 +54,7 @@ The behavioural model (`model/legrim_modulator.sv`, real-number SystemVerilog fo
 
 ## Results
 
-Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/legrim.toml` and `signoff/legrim_int1.toml`) at commit 44acb01. Every bench that holds the first integrator simulates the project's merged extraction of it, and the other blocks are their schematics with estimated wire loads. The bitstream and startup benches run with legrim_ctrl in d_cosim, and every loop bench integrates at gear with reltol 5e-4. The table is the one that the run leaves in `build/signoff/legrim/spec/table.md`, where signoff labels every row of a configuration of kind models "on the schematic" although the runs include the extraction (the cells file of each run says so). It gives the worst value over the row's corners, with mismatch rows worst over 6 fixed-seed samples at each corner that they name.
+Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/legrim.toml` and `signoff/legrim_int1.toml`) at commit 44acb01. Every bench that holds the first integrator simulates the project's merged extraction of it, and the other blocks are their schematics with estimated wire loads. The bitstream and startup benches run with legrim_ctrl in d_cosim, and every loop bench integrates at gear with reltol 5e-4. The table is the one that the run leaves in `build/signoff/legrim/spec/table.md`, where signoff labels every row of a configuration of kind models "on the schematic" although the runs include the extraction (the cells file of each run says so). It gives the worst value over the row's corners, with mismatch rows worst over 6 fixed-seed samples at each corner that they name. The noise row integrates the amplifier's input-referred noise from 20 Hz to 10 kHz.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
