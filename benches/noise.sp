@@ -1,4 +1,4 @@
-legrim_ota1 in-band input noise estimate, first integrator's phase-2 network
+legrim_int1 in-band input noise estimate, charge of the cs1 top plates in both phases
 .include circuits/legrim_int1.spice
 .include benches/loads.spice
 
@@ -40,7 +40,7 @@ rphase2d phase2d_source p2d 100
 vphase2db phase2db_source 0 {vdd*(1-phase2_on)}
 rphase2db phase2db_source p2db 100
 
-xint1 inp inn outp outm sump summ gatep gatem vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep
+xint1 inp inn outp outm sump summ sump summ vrefp vrefn vcmx vcmr vbn vcn vcp vbp vbl vrep
 + p1 p1b p1d p1db p2 p2b p2d p2db dout doutb rst cal trim0 trim1 trim2 trim3 trim4 trim5 atestp atestn vdd 0 legrim_int1
 
 * next stage
@@ -72,16 +72,14 @@ rtrim4 trim4_source trim4 100
 vtrim5 trim5_source 0 0
 rtrim5 trim5_source trim5 100
 
-* loop broken between the summing nodes and the gates
-* the inductors give each gate its dc from its summing node, the capacitors bring the test signal
-* one gate driven and the other at ac ground, so the input source sees the differential gain
-vtestp testp 0 dc 0 ac 1
-vtestm testm 0 dc 0
-lbreakp sump gatep 1e15
-cbreakp testp gatep 1
-lbreakm summ gatem 1e15
-cbreakm testm gatem 1
-xcopy sump summ vbn vdd 0 ota1_gate_copy
+* differential test current into the top plates, for their capacitance
+iplatep 0 xint1.topp dc 0 ac 0.5
+iplatem 0 xint1.topn dc 0 ac -0.5
+
+* charge of the top-plate nodes over cs1, differential
+* topratio is the nodes' capacitance besides cs1 over cs1, measured in the phase-1 network
+.param topratio=0
+bcharge charge 0 v=(1+topratio)*(v(xint1.topp)-v(xint1.topn))-(v(xint1.botp)-v(xint1.botn))
 
 * differential dc loop
 * the summing nodes reach the outputs only through capacitors, so a dc-only path holds each at vcmx
@@ -111,24 +109,29 @@ vprobe probe 0 dc 0 ac 1
 
 .control
 * keep the default solver, klu breaks .noise
-ac dec 40 10 10g
-let vsum = v(sump) - v(summ)
-let vgate = v(gatep) - v(gatem)
-let vout = v(outp) - v(outm)
-wrdata noise_loop.txt vsum vgate vout
-let csvalue = mag(i(vprobe)) / (2 * pi * frequency)
-meas ac cs1_f find csvalue at=1e6
-echo "noise_cs1_f = $&cs1_f"
 
-noise v(outp, outm) vtestp dec 40 20 10k
-let inband = noise2.inoise_total
-echo "noise_ota_inband_vrms = $&inband"
-noise v(outp, outm) vtestp lin 2 1k 1meg
-let flicker = noise3.inoise_spectrum[0]
-let white = noise3.inoise_spectrum[1]
-echo "noise_ota_1khz_vrthz = $&flicker"
-echo "noise_ota_white_vrthz = $&white"
-echo "noise_top_parasitic_f = 50e-15"
+* cs1 and the top-plate nodes' whole capacitance, phase-1 network
+* the differential current cancels at vcmx, so its source impedance drops out
+alterparam phase1_on = 1
+alterparam phase2_on = 0
+reset
+ac lin 1 1meg 1meg
+let csvalue = mag(i(vprobe)) / (2 * pi * frequency)
+let topvalue = imag(1 / (v(xint1.topp) - v(xint1.topn))) / (2 * pi * frequency)
+let csf = real(csvalue)
+let topf = real(topvalue)
+let ratio = topf / csf - 1
+echo "noise_cs1_f = $&csf"
+echo "noise_top_f = $&topf"
+
+* phase-2 charge spectrum, up to where the switches' own time constants have rolled it off
+alterparam topratio = $&ratio
+alterparam phase1_on = 0
+alterparam phase2_on = 1
+reset
+noise v(charge) iplatep dec 40 20 100g
+setplot noise1
+wrdata noise_phase2.txt onoise_spectrum
 
 * simulator cpu time
 shell python3 $ROOT/legrim/cpu.py deck

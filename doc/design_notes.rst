@@ -48,6 +48,9 @@ CMFB charge injection
 False operating point of the loop-gain decks
    After the phase-1 common-mode mend, ota1_ac at slow_cold and xcm = 0.85 read a loop gain below 1 in its phase-1 and frozen networks (``signoff sim signoff/legrim.toml ota1_ac --corner slow_cold --samples 0``). The dummy gates alone and the bias change alone each did the same. The operating point had vcmx at -0.49 V and the summing nodes at -0.54 V, the false solution that the deck's nodeset on vcmx had steered away from until then. Below ground the summing nodes turn on the NMOS halves of the off switches to vcmx, and the ideal source of each summing node's DC path then holds vcmx down. Each DC path of ota1_ac, ota2_ac and noise now has 10 MΩ in series, which cannot carry the vcmx branch's current, so that solution cannot hold. At 85 °C the leakage through the resistors moves the summing nodes by under 0.1 mV. ota1_ac then read 70.38° and 80.0 dB at slow_cold, 66.70° and 72.66 dB at fast_hot, 68.69° and 80.08 dB at tt and an input common-mode headroom of 0.0822 V at slow_cold (``signoff sim signoff/legrim.toml ota1_ac --corner C --samples 0`` on the decks of commit 22b5152).
 
+In-band noise of the sampled charge
+   The noise estimate had taken the first OTA's sampled white noise from a formula (density times the square root of π/2 times the loop's unity-gain frequency) and the top-plate node's capacitance besides Cs1 from a fixed 50 fF, and read 13.7 µV at fast_hot. The noise bench now closes the loop as legrim_modulator does, measures the top-plate nodes' whole capacitance with a differential test current in the phase-1 network, and integrates the phase-2 ``.noise`` spectrum of the charge that the nodes carry away when the top-plate switches open. On the extraction at fast_hot the nodes hold 257 fF besides Cs1's 1.756 pF (the trim DAC's bridge, the switches' junctions, overlaps and channel, and wiring), and the phase-2 charge is 229 µV rms a sample, against 81 µV from the formula. Its spectrum stays at 12 to 15 nV/√Hz up to 30 MHz and peaks at 20 nV/√Hz near 100 MHz, where the loop gain sits 5 to 6 dB below unity from 50 to 150 MHz and its phase crosses -180°. Near that frequency the NMOS cascodes give half the noise, because the Ahuja capacitor ties their sources to the output. The estimate reads 22.8 µV at fast_hot, 21.2 µV at tt and 18.4 µV at slow_hot at 85 °C (``signoff sim signoff/legrim.toml noise --at temp=85``), against 20 µV.
+
 Comparator and clock generator
 ------------------------------
 

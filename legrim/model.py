@@ -53,7 +53,6 @@ class ModelError(RuntimeError):
 @dataclasses.dataclass
 class Parameters:
     temperature_c: float = 27.0
-    cs1_f: float = 2.0e-12
     phase_time_s: float = PHASE_TIME
     ota1_dc_gain_db: float = 72.0
     ota1_loop_ugf_hz: float = 25.0e6
@@ -62,7 +61,8 @@ class Parameters:
     ota1_slew_v_per_us: float = 8.0
     ota1_offset_v: float = 0.0
     ota1_noise_inband_v: float = 8.0e-6
-    ota1_noise_white_v_rthz: float = 10.0e-9
+    noise_sample_phase1_v: float = 75.0e-6
+    noise_sample_phase2_v: float = 100.0e-6
     ota1_swing_v: float = 1.3
     ota2_dc_gain_db: float = 66.0
     ota2_loop_ugf_hz: float = 25.0e6
@@ -77,8 +77,9 @@ class Parameters:
     @classmethod
     def ideal(cls):
         # values that drive every error term of the model to exactly zero, with unlimited swing
-        return cls(cs1_f=1e300, ota1_dc_gain_db=1e6, ota1_loop_ugf_hz=1e300, ota1_slew_v_per_us=1e300,
-                   ota1_noise_inband_v=0.0, ota1_noise_white_v_rthz=0.0, ota1_swing_v=1e300, ota2_dc_gain_db=1e6,
+        return cls(ota1_dc_gain_db=1e6, ota1_loop_ugf_hz=1e300, ota1_slew_v_per_us=1e300,
+                   ota1_noise_inband_v=0.0, noise_sample_phase1_v=0.0, noise_sample_phase2_v=0.0,
+                   ota1_swing_v=1e300, ota2_dc_gain_db=1e6,
                    ota2_loop_ugf_hz=1e300, ota2_slew_v_per_us=1e300, ota2_swing_v=1e300)
 
     def write(self, path):
@@ -111,10 +112,8 @@ class Parameters:
 
     def noise_inband_v(self):
         """In-band input noise that the model draws, as the estimate adds its parts."""
-        kelvin = self.temperature_c + 273.15
-        ktc = 4 * noise_estimate.BOLTZMANN * kelvin / (self.cs1_f * noise_estimate.OSR)
-        folded = self.ota1_noise_white_v_rthz ** 2 * math.pi / 2 * self.ota1_loop_ugf_hz / noise_estimate.OSR
-        return math.sqrt(ktc + folded + self.ota1_noise_inband_v ** 2)
+        sampled = (self.noise_sample_phase1_v ** 2 + self.noise_sample_phase2_v ** 2) / noise_estimate.OSR
+        return math.sqrt(sampled + self.ota1_noise_inband_v ** 2)
 
 
 @dataclasses.dataclass
@@ -337,12 +336,10 @@ def fit(folder, header, netlist, temp_c, xcm=None):
     simulate(folder, "noise", compose(BENCHES / "noise.sp", header, netlist))
     try:
         parts = noise_estimate.read_parts(folder / "noise.log")
-    except noise_estimate.NoiseDataError as error:
+        frequency, density = noise_estimate.read_spectrum(folder / noise_estimate.SPECTRUM)
+        estimate = noise_estimate.estimate(parts["noise_cs1_f"], parts["noise_top_f"], frequency, density, temp_c)
+    except (OSError, noise_estimate.NoiseDataError) as error:
         raise ModelError(str(error)) from None
-    noise_loop = loop_figures(folder, "noise_loop.txt")
-    estimate = noise_estimate.estimate(parts["noise_cs1_f"], parts["noise_ota_inband_vrms"],
-                                       parts["noise_ota_white_vrthz"], parts["noise_top_parasitic_f"],
-                                       noise_loop["ugf_hz"], temp_c)
 
     # slew
     step_log = simulate(folder, "slew_step", compose(BENCHES / "slew_step.sp", header, netlist, params))
@@ -351,13 +348,12 @@ def fit(folder, header, netlist, temp_c, xcm=None):
     notes.append("slew rates are from the feedback step of both integrators in a static phase 2")
     notes.append("trim step is the nominal 0.5 mV, no code sweep was run")
     notes.append("comparator offset is taken as zero, since a corner without mismatch has none")
-    notes.append("noise is an estimate from .noise of the phase-2 network plus kT/C")
+    notes.append("noise is an estimate from .noise of the phase-2 network plus kT/C of phase 1")
     notes.append("swing is the smaller side of the differential output at which the incremental dc gain falls to "
                  "the first ota's least gain of the specification, or to half its centre gain where that is lower")
 
     parameters = Parameters(
         temperature_c=temp_c,
-        cs1_f=parts["noise_cs1_f"],
         phase_time_s=PHASE_TIME,
         ota1_dc_gain_db=ota1["dc_gain_db"],
         ota1_loop_ugf_hz=ota1["ugf_hz"],
@@ -366,7 +362,8 @@ def fit(folder, header, netlist, temp_c, xcm=None):
         ota1_slew_v_per_us=slew1,
         ota1_offset_v=ota_offset(printed("output_offset_v", log1), ota1["dc_gain_db"]),
         ota1_noise_inband_v=estimate["inband"],
-        ota1_noise_white_v_rthz=parts["noise_ota_white_vrthz"],
+        noise_sample_phase1_v=estimate["sample_phase1"],
+        noise_sample_phase2_v=estimate["sample_phase2"],
         ota1_swing_v=min(-swing1[0], swing1[1]),
         ota2_dc_gain_db=ota2["dc_gain_db"],
         ota2_loop_ugf_hz=ota2["ugf_hz"],

@@ -14,12 +14,10 @@ module legrim_modulator_model (
   localparam real A2 = 0.5;
   localparam real FULL_SCALE = 0.8;
   localparam real OSR = 128.0;
-  localparam real BOLTZMANN = 1.380649e-23;
   localparam real PI = 3.141592653589793;
 
   // parameters, nominal until a file is read
   real temperature_c = 27.0;
-  real cs1_f = 2.0e-12;
   real phase_time_s = 180.0e-9;
   real ota1_dc_gain_db = 72.0;
   real ota1_loop_ugf_hz = 25.0e6;
@@ -28,7 +26,8 @@ module legrim_modulator_model (
   real ota1_slew_v_per_us = 8.0;
   real ota1_offset_v = 0.0;
   real ota1_noise_inband_v = 8.0e-6;
-  real ota1_noise_white_v_rthz = 10.0e-9;
+  real noise_sample_phase1_v = 75.0e-6;
+  real noise_sample_phase2_v = 100.0e-6;
   real ota1_swing_v = 1.3;
   real ota2_dc_gain_db = 66.0;
   real ota2_loop_ugf_hz = 25.0e6;
@@ -55,7 +54,7 @@ module legrim_modulator_model (
   // derived, all in full-scale units
   real gain1, gain2, inverse_gain1, inverse_gain2;
   real omega1, omega2, slew1, slew2, swing1, swing2;
-  real ktc_sigma, ota1_sigma;
+  real phase1_sigma, phase2_sigma, ota1_sigma;
   real ota1_offset, ota2_offset, comparator_offset, trim_step;
 
   // state
@@ -78,7 +77,6 @@ module legrim_modulator_model (
         count = $sscanf(line, "%s = %f", key, value);
         if (count == 2) begin
           if (key == "temperature_c") temperature_c = value;
-          else if (key == "cs1_f") cs1_f = value;
           else if (key == "phase_time_s") phase_time_s = value;
           else if (key == "ota1_dc_gain_db") ota1_dc_gain_db = value;
           else if (key == "ota1_loop_ugf_hz") ota1_loop_ugf_hz = value;
@@ -87,7 +85,8 @@ module legrim_modulator_model (
           else if (key == "ota1_slew_v_per_us") ota1_slew_v_per_us = value;
           else if (key == "ota1_offset_v") ota1_offset_v = value;
           else if (key == "ota1_noise_inband_v") ota1_noise_inband_v = value;
-          else if (key == "ota1_noise_white_v_rthz") ota1_noise_white_v_rthz = value;
+          else if (key == "noise_sample_phase1_v") noise_sample_phase1_v = value;
+          else if (key == "noise_sample_phase2_v") noise_sample_phase2_v = value;
           else if (key == "ota1_swing_v") ota1_swing_v = value;
           else if (key == "ota2_dc_gain_db") ota2_dc_gain_db = value;
           else if (key == "ota2_loop_ugf_hz") ota2_loop_ugf_hz = value;
@@ -184,11 +183,11 @@ module legrim_modulator_model (
     swing1 = ota1_swing_v / FULL_SCALE;
     swing2 = ota2_swing_v / FULL_SCALE;
 
-    // kT/C of one phase on both sides; the ota's flicker is drawn white with the in-band power
-    // of the estimate, since only its in-band total reaches the figures
-    ktc_sigma = $sqrt(2.0 * BOLTZMANN * (temperature_c + 273.15) / cs1_f) / FULL_SCALE;
-    ota1_sigma = $sqrt(ota1_noise_inband_v ** 2 * OSR
-                       + ota1_noise_white_v_rthz ** 2 * PI / 2.0 * ota1_loop_ugf_hz) / FULL_SCALE;
+    // the charge that each phase leaves on the cs1 top plates, a sample apart; the ota's flicker
+    // is drawn white with the in-band power of the estimate, since only its in-band total reaches the figures
+    phase1_sigma = noise_sample_phase1_v / FULL_SCALE;
+    phase2_sigma = noise_sample_phase2_v / FULL_SCALE;
+    ota1_sigma = ota1_noise_inband_v * $sqrt(OSR) / FULL_SCALE;
 
     ota1_offset = ota1_offset_v / FULL_SCALE;
     ota2_offset = ota2_offset_v / FULL_SCALE;
@@ -214,13 +213,13 @@ module legrim_modulator_model (
     if (en) begin
       // phase 1 samples
       input_sample = cal ? 0.0 : x + amplitude * $sin(2.0 * PI * tone_bin * cycle / record);
-      input_sample = input_sample + ktc_sigma * gaussian();
+      input_sample = input_sample + phase1_sigma * gaussian();
       first_sample = first;
 
       // phase 2 charge transfer
       feedback = dout ? 1.0 : -1.0;
       drive1 = input_sample
-               + (ota1_offset - trim_code() * trim_step + ktc_sigma * gaussian() + ota1_sigma * gaussian())
+               + (ota1_offset - trim_code() * trim_step + phase2_sigma * gaussian() + ota1_sigma * gaussian())
                - (cal ? 0.0 : feedback);
       drive2 = first_sample + ota2_offset - feedback;
       step1 = gain1 * A1 * (drive1 - first * inverse_gain1);

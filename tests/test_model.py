@@ -80,11 +80,14 @@ def test_cal_ignores_the_input(tmp_path):
     assert not np.array_equal(positive, normal)
 
 
-def test_noise_sets_the_floor(tmp_path):
-    # ota in-band noise alone, 40 uV, well above the quantization floor
+@pytest.mark.parametrize("changes", [dict(ota1_noise_inband_v=40e-6), dict(noise_sample_phase1_v=40e-6 * math.sqrt(128)),
+                                     dict(noise_sample_phase2_v=40e-6 * math.sqrt(128))])
+def test_noise_sets_the_floor(tmp_path, changes):
+    # one part alone at 40 uV in band, well above the quantization floor
     # a full record, so the in-band estimate of the noise scatters by about 0.4 dB
     length, settle, tone_bin = 2 ** 16, 256, 25
-    parameters = noiseless(ota1_noise_inband_v=40e-6)
+    parameters = noiseless(**changes)
+    assert parameters.noise_inband_v() == pytest.approx(40e-6)
     bits, _ = model.run(parameters, tmp_path, length, settle=settle, amplitude=0.5, tone_bin=tone_bin)
     measured, signal, noise = sndr.sndr(2.0 * bits[settle:] - 1.0, 2.56e6, 10e3, tone_bin)
     tone = 0.5 * np.sin(2 * np.pi * tone_bin * np.arange(settle + length) / length)
