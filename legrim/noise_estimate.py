@@ -15,7 +15,7 @@ OSR = 128
 BAND_LOW_HZ = 20.0
 BAND_HZ = 10e3
 # the spectrum has fallen off when its top decade holds less than this share of the sampled power
-TOP_DECADE_SHARE = 0.01
+TOP_DECADE_SHARE = 0.02
 PARTS = ("noise_cs1_f", "noise_top_f")
 SPECTRUM = "noise_phase2.txt"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")

@@ -44,14 +44,22 @@ def test_band_outside_spectrum_fails():
         noise_estimate.band_power(frequency, np.full(frequency.size, 1e-9), 20, 1e4)
 
 
+def rolled_off_power(flicker, white, corner, low, high):
+    # integral of (flicker / f + white) / (1 + (f / corner)^2) from low to high
+    def primitive(f):
+        return (flicker * (math.log(f) - 0.5 * math.log(corner ** 2 + f ** 2))
+                + white * corner * math.atan(f / corner))
+    return primitive(high) - primitive(low)
+
+
 def test_estimate_parts():
     frequency = grid()
-    # flicker of 100 nV/rtHz at 1 kHz over a white part that rolls off at 40 MHz
-    density = np.sqrt(1e-14 * 1e3 / frequency + lorentzian(frequency, 12e-9, 40e6) ** 2)
+    # flicker of 100 nV/rtHz at 1 kHz over 12 nV/rtHz of white noise, both rolled off at 40 MHz
+    flicker, white, corner = 1e-11, 1.44e-16, 40e6
+    density = np.sqrt((flicker / frequency + white) / (1 + (frequency / corner) ** 2))
     parts = noise_estimate.estimate(2e-12, 2.2e-12, frequency, density, 85)
-    inband = 1e-11 * math.log(1e4 / 20) + 1.44e-16 * 40e6 * (math.atan(1e4 / 40e6) - math.atan(20 / 40e6))
-    sampled = (1e-11 * math.log(frequency[-1] / 1e4)
-               + 1.44e-16 * 40e6 * (math.atan(frequency[-1] / 40e6) - math.atan(1e4 / 40e6)))
+    inband = rolled_off_power(flicker, white, corner, 20, 1e4)
+    sampled = rolled_off_power(flicker, white, corner, 1e4, frequency[-1])
     assert parts["inband"] == pytest.approx(math.sqrt(inband), rel=1e-3)
     assert parts["sample_phase2"] == pytest.approx(math.sqrt(sampled), rel=1e-3)
     assert parts["phase2"] == pytest.approx(math.sqrt(sampled / 128), rel=1e-3)
