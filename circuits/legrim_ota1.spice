@@ -20,8 +20,18 @@ xsinkp outp cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=24 ad=13.92 as=13.
 xsinkm outm cmfb2 vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92  $ 24 times the vbl diode, 2 um fingers as its bias replica
 
 * ahuja compensation
-xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=36.59 l=36.59  $ 2.7 pf, sets the unity-gain frequency with the input pair gm
-xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=36.59 l=36.59  $ 2.7 pf, sets the unity-gain frequency with the input pair gm
+xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=47.28 l=47.28  $ 4.5 pf, a unity-gain frequency of 15 to 20 mhz with the input pair gm
+xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=47.28 l=47.28  $ 4.5 pf, a unity-gain frequency of 15 to 20 mhz with the input pair gm
+
+* stage 1 damping
+* The loop through the ahuja capacitors, the cascodes and the second stages rings near 100 mhz,
+* where the amplifier's gain is about gm1/gm of the cascode whatever the capacitors. Undamped it
+* left 2 to 5 dB of gain margin and doubled the sampled noise. A series rc across the stage 1
+* outputs damps the ring; its 6 ns keeps the doublet well above the loop's unity-gain frequency.
+xsnubrp s1p snubp vss sky130_fd_pr__res_high_po_0p69 l=11.7  $ 6 kohm, 12 kohm across the outputs
+xsnubcp snubp snubm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  $ 0.25 pf, mirrored with the next, so each side sees one bottom plate
+xsnubcm snubm snubp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  $ 0.25 pf
+xsnubrm snubm s1m vss sky130_fd_pr__res_high_po_0p69 l=11.7  $ 6 kohm
 
 * stage 1 cmfb
 * the load gates are kept small so that the refresh capacitors correct about a fifth of the error each cycle

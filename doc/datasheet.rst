@@ -42,7 +42,7 @@ Block diagram
                      v
                atestp, atestn          legrim_bias: ibias -> bias and common-mode levels
 
-legrim_int1 holds the first OTA (a two-stage amplifier with a telescopic NMOS-input first stage, cascode compensation and switched-capacitor common-mode feedback on each stage), the sampling and integrating capacitors Cs1 (2 pF a side) and Ci1 (5 pF a side), the switches and the trim DAC. legrim_int2 is the same circuit at half the currents with Cs2 = 0.5 pF and Ci2 = 1 pF. legrim_clkgen makes the two non-overlapping phases, their delayed copies for the bottom-plate switches and the comparator's strobe. legrim_bias mirrors ibias into the amplifiers' bias and makes the common-mode levels vcmx and vcmr.
+legrim_int1 holds the first OTA (a two-stage amplifier with a telescopic NMOS-input first stage, cascode compensation, a series RC across the first-stage outputs that damps the compensation loop, and switched-capacitor common-mode feedback on each stage), the sampling and integrating capacitors Cs1 (2 pF a side) and Ci1 (5 pF a side), the switches and the trim DAC. legrim_int2 is the same circuit at half the currents, without the damping RC, with Cs2 = 0.5 pF and Ci2 = 1 pF. legrim_clkgen makes the two non-overlapping phases, their delayed copies for the bottom-plate switches and the comparator's strobe. legrim_bias mirrors ibias into the amplifiers' bias and makes the common-mode levels vcmx and vcmr.
 
 Pins
 ----

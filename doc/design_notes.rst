@@ -49,7 +49,18 @@ False operating point of the loop-gain decks
    After the phase-1 common-mode mend, ota1_ac at slow_cold and xcm = 0.85 read a loop gain below 1 in its phase-1 and frozen networks (``signoff sim signoff/legrim.toml ota1_ac --corner slow_cold --samples 0``). The dummy gates alone and the bias change alone each did the same. The operating point had vcmx at -0.49 V and the summing nodes at -0.54 V, the false solution that the deck's nodeset on vcmx had steered away from until then. Below ground the summing nodes turn on the NMOS halves of the off switches to vcmx, and the ideal source of each summing node's DC path then holds vcmx down. Each DC path of ota1_ac, ota2_ac and noise now has 10 MΩ in series, which cannot carry the vcmx branch's current, so that solution cannot hold. At 85 °C the leakage through the resistors moves the summing nodes by under 0.1 mV. ota1_ac then read 70.38° and 80.0 dB at slow_cold, 66.70° and 72.66 dB at fast_hot, 68.69° and 80.08 dB at tt and an input common-mode headroom of 0.0822 V at slow_cold (``signoff sim signoff/legrim.toml ota1_ac --corner C --samples 0`` on the decks of commit 22b5152).
 
 In-band noise of the sampled charge
-   The noise estimate had taken the first OTA's sampled white noise from a formula (density times the square root of π/2 times the loop's unity-gain frequency) and the top-plate node's capacitance besides Cs1 from a fixed 50 fF, and read 13.7 µV at fast_hot. The noise bench now closes the loop as legrim_modulator does, measures the top-plate nodes' whole capacitance with a differential test current in the phase-1 network, and integrates the phase-2 ``.noise`` spectrum of the charge that the nodes carry away when the top-plate switches open. On the extraction at fast_hot the nodes hold 257 fF besides Cs1's 1.756 pF (the trim DAC's bridge, the switches' junctions, overlaps and channel, and wiring), and the phase-2 charge is 229 µV rms a sample, against 81 µV from the formula. Its spectrum stays at 12 to 15 nV/√Hz up to 30 MHz and peaks at 20 nV/√Hz near 100 MHz, where the loop gain sits 5 to 6 dB below unity from 50 to 150 MHz and its phase crosses -180°. Near that frequency the NMOS cascodes give half the noise, because the Ahuja capacitor ties their sources to the output. The estimate reads 22.8 µV at fast_hot, 21.2 µV at tt and 18.4 µV at slow_hot at 85 °C (``signoff sim signoff/legrim.toml noise --at temp=85``), against 20 µV.
+   The noise estimate had taken the first OTA's sampled white noise from a formula (density times the square root of π/2 times the loop's unity-gain frequency) and the top-plate node's capacitance besides Cs1 from a fixed 50 fF, and read 13.7 µV at fast_hot. The noise bench now closes the loop as legrim_modulator does, measures the top-plate nodes' whole capacitance with a differential test current in the phase-1 network, and integrates the phase-2 ``.noise`` spectrum of the charge that the nodes carry away when the top-plate switches open. On the extraction at fast_hot the nodes hold 257 fF besides Cs1's 1.756 pF (the trim DAC's bridge, the switches' junctions, overlaps and channel, and wiring), and the phase-2 charge was 229 µV rms a sample, against 81 µV from the formula. The estimate read 22.8 µV at fast_hot, 21.2 µV at tt and 18.4 µV at slow_hot at 85 °C (``signoff sim signoff/legrim.toml noise --at temp=85`` at commit 46a059d), against 20 µV.
+
+   The charge spectrum stayed at 12 to 15 nV/√Hz up to 30 MHz and peaked at 23 nV/√Hz near 150 MHz, where 65% of its power lay between 100 and 250 MHz. There the loop through the Ahuja capacitors, the NMOS cascodes, the stage-1 outputs and the second stages rings. At its natural frequency the amplifier's gain is about gm1/gm of the cascode (0.69 against 0.74 mS at fast_hot) whatever the capacitors, so the loop gain sat 5 dB below unity from 50 to 150 MHz and the gain margin was 4.9 dB in phase 2, 3.9 dB in phase 1 and 2.0 dB in the frozen network. The cascodes gave half the noise near the peak, because the Ahuja capacitors tie their sources to the output there. Attempts on the schematic at fast_hot, phase-2 charge a sample against 231 µV (``signoff sim`` of noise and ota1_ac in a configuration with the first integrator as schematic):
+
+   - cascodes four times wider: 197 µV, 6.0 dB of gain margin;
+   - Ahuja capacitors of 3.5 and 4.5 pF: 220 and 213 µV;
+   - a kit resistor in series with each Ahuja capacitor, 1 and 2 kΩ at the cascode node or 300 Ω at the output: unstable, or 1 dB of gain margin;
+   - 50 fF from each stage-1 output to its output: 222 µV; 100 fF across each cascode: 259 µV;
+   - top-plate switches of phase 2 four times narrower: 203 µV, but four times their resistance at the slow corners;
+   - a series RC of 12 kΩ and 2 pF across the stage-1 outputs with 3.5 pF Ahuja capacitors: 145 µV and 9 to 12 dB of gain margin, but the RC's 24 ns doublet left int1_step at slow_hot with 8e-3 of transfer error against 1e-3.
+
+   The amplifier now has 4.5 pF Ahuja capacitors and a series RC of 12 kΩ and 0.5 pF across the stage-1 outputs, whose 6 ns keeps its doublet well above the loop's 12 to 16 MHz unity-gain frequency. On the schematic the phase-2 charge is 148 µV a sample at fast_hot, the gain margin at least 8.3 dB and the phase margin at least 65.5° over the sign-off corners and the four crossings of process, supply, temperature and passives, and int1_step's transfer error 9.4e-5 at slow_hot.
 
 Comparator and clock generator
 ------------------------------

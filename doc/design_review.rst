@@ -35,7 +35,7 @@ The plan was reviewed against the specification before design work, by working c
    * - 5
      - A continuous-time .noise of the phase-2 network refers OTA noise to the input with 3.7 instead of about 1, so the estimate reads 31 µV against 20 µV.
      - serious
-     - OTA1's equivalent input noise is referred with (Cs1 + Cp,top)/Cs1 in band, and the folded white noise and kT/C are added.
+     - The estimate takes the charge of the Cs1 top-plate node, so in-band OTA noise is referred with (Cs1 + Cp,top)/Cs1, and the sampled parts of both phases are added.
      - The noise bench, and its known-answer case with a kit resistor in series with the OTA input.
    * - 6
      - A sign-only search truncates, so the residual reaches a whole step, and 5 fF MIM units move the step by 25% over corners.
@@ -132,3 +132,8 @@ The plan was reviewed against the specification before design work, by working c
      - minor
      - The pending row sndr_stretch gives the ideal loop's 83.88 dB as its reason beside the model's best figure. A higher figure needs another noise transfer, an architecture change for after the specification stands.
      - model_sndr prints ``ideal_sndr_db`` and ``floor_above_ideal_db`` beside ``sndr_db`` at every corner of the sign-off run.
+   * - 25
+     - The sampled OTA noise formula missed a ring near 150 MHz with 4.9 dB of gain margin, so the charge spectrum read 22.8 µV.
+     - serious
+     - Damping RC across stage 1, 4.5 pF Ahuja capacitors.
+     - The noise row.

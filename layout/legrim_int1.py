@@ -137,10 +137,14 @@ def access(layout, cell, metal, x, y, prefer):
         raise ValueError(f"nothing on {metal} at {x}, {y}")
     others = {name: region(layout, cell, name) for name in METALS[METALS.index(metal):] + ["capm"]}
     others[metal] = others[metal] - own
+    # a stack through met3 keeps clear of every capm, so no place on or beside a plate is tried
+    reachable = own
+    if METALS.index(metal) <= METALS.index("met3"):
+        reachable = own - others["capm"].sized(nm(CUT["via3"][1] / 2 + 1.4))
     step = 250
     candidates = []
     # each straight piece of the net: its centre line if it is thin, else a grid
-    for polygon in own.each():
+    for polygon in reachable.each():
         for piece in polygon.decompose_trapezoids():
             box = piece.bbox()
             xs = range(box.left - box.left % step, box.right + 1, step)
@@ -350,13 +354,14 @@ def build(layout):
         path(top, "met5", [(x, y), (x, turn_y), (ax, turn_y), (ax, ay)])
 
     # amplifier biases and clocks: met5 from the spines to the left edge; the clocks and vcmr
-    # climb there on met3 from their pin lines
+    # climb there on met3 from their pin lines, 1.34 um or more from the Ahuja plate (capm.11)
+    climb_x = min(caps_box.left - 1.5, ota_box.left - 1.4)
     for net, local_y in sorted(OTA_TAPS.items(), key=lambda item: item[1]):
         _, sx, sy = ota.labels[net]
         _, ax, ay = ota.access(net, (sx, ota_y + local_y))
         stack(top, ax, ay, ota.labels[net][0], "met5")
         if net in CLIMBERS:
-            cx = snap5(caps_box.left - 1.5 - CLIMB_PITCH * CLIMBERS.index(net))
+            cx = snap5(climb_x - CLIMB_PITCH * CLIMBERS.index(net))
             y = line_y(net)
             stack(top, cx, y, "met3", "met4")
             path(top, "met3", [(cx, y), (cx, ay)], width=0.4)
@@ -555,6 +560,8 @@ def shape_under_pin(placed, net):
 
 
 def main():
+    for problem in ota1.size_mismatches(os.path.join(ROOT, "circuits", "legrim_ota1.spice")):
+        print("size table differs from the schematic: " + problem, file=sys.stderr)
     layout = db.Layout()
     layout.dbu = 0.001
     top, missing, labels = build(layout)

@@ -5,6 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from arrays import poly_resistor  # noqa: E402
 from devices import (Canvas, TRACK, guard_ring, mim, mos_row, row_height, snap, tap_strip,  # noqa: E402
                      via, wire)
 
@@ -13,6 +14,10 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+RES = "sky130_fd_pr__res_high_po_0p69"
+
+# the schematic gives no w for a kit resistor, whose model fixes it
+RESISTOR_WIDTH = {RES: 0.69}
 
 # name, model, w (total over the fingers), l, nf, as in circuits/legrim_ota1.spice;
 # cmfb_n and cmfb_p stand for every switch of the cmfb transmission gates
@@ -32,8 +37,12 @@ SIZES = [
     ("xsinkm", NFET, 48, 1, 24),
     ("cmfb_n", NFET_LVT, 0.42, 0.15, 1),
     ("cmfb_p", PFET_LVT, 0.42, 0.35, 1),
-    ("xccp", MIM, 36.59, 36.59, 1),
-    ("xccm", MIM, 36.59, 36.59, 1),
+    ("xccp", MIM, 47.28, 47.28, 1),
+    ("xccm", MIM, 47.28, 47.28, 1),
+    ("xsnubrp", RES, 0.69, 11.7, 1),
+    ("xsnubrm", RES, 0.69, 11.7, 1),
+    ("xsnubcp", MIM, 11.03, 11.03, 1),
+    ("xsnubcm", MIM, 11.03, 11.03, 1),
     ("xsense1p", MIM, 4.85, 4.85, 1),
     ("xsense1m", MIM, 4.85, 4.85, 1),
     ("xrefresh1p", MIM, 4.85, 4.85, 1),
@@ -51,10 +60,16 @@ CAPACITOR_NETS = {
     "xrefresh1p": ("top1p", "bottom1p"), "xrefresh1m": ("top1m", "bottom1m"),
     "xsense2p": ("outp", "cmfb2"), "xsense2m": ("outm", "cmfb2"),
     "xrefresh2p": ("top2p", "bottom2p"), "xrefresh2m": ("top2m", "bottom2m"),
+    "xsnubcp": ("snubp", "snubm"), "xsnubcm": ("snubm", "snubp"),
 }
 
-# the Ahuja capacitors sit under the spine channels, the others in a column outside them
+# stage 1 end first
+RESISTOR_NETS = {"xsnubrp": ("s1p", "snubp"), "xsnubrm": ("s1m", "snubm")}
+
+# the Ahuja capacitors sit under the rings and the spine channels, the snubber above the p ring,
+# the others in a column outside the channels
 UNDER = {"xccp", "xccm"}
+SNUBBER = {"xsnubcp", "xsnubcm"}
 
 PORTS = ["inp", "inm", "outp", "outm", "cmfb1", "cmfb2", "p1", "p1b", "p2", "p2b",
          "vbn", "vcn", "vcp", "vbp", "vbl", "vrep", "vcmr", "vdd", "vss"]
@@ -78,6 +93,15 @@ RING_GAP = 0.7
 SPINE_PITCH = 1.0
 # the cmfb nodes cross the block side by side, so they are kept apart
 BRIDGE_PITCH = 5.0
+# between the Ahuja plates, over 1.2 um of bottom plate spacing and 1.34 um of capm to other met3
+UNDER_GAP = 1.55
+# between the snubber plates, where the cross-coupling wires change level
+SNUBBER_GAP = 3.0
+# a bridge's centre to the edge of a capacitor plate, for met4 spacing
+PLATE_CLEAR = 0.65
+# poly_resistor's head, whose contacts centre 1.08 um in from the end
+RESISTOR_HEAD = 2.08
+HEAD_CONTACT = 1.08
 
 
 def spine_rank(net):
@@ -322,7 +346,7 @@ def draw_ota(layout, name="legrim_ota1"):
         for side, _, _ in terminals:
             nets[side].add(net)
     for name, model, width, length, _ in SIZES:
-        if model == MIM:
+        if model == MIM and name not in SNUBBER:
             nets["left" if name.endswith("p") else "right"].update(CAPACITOR_NETS[name])
     spine_x = {}
     for k, net in enumerate(sorted(nets["left"], key=spine_rank)):
@@ -339,12 +363,16 @@ def draw_ota(layout, name="legrim_ota1"):
     for side, suffix in (("left", "p"), ("right", "m")):
         y = 0.0
         for cap, model, width, length, _ in SIZES:
-            if model != MIM or not cap.endswith(suffix):
+            if model != MIM or not cap.endswith(suffix) or cap in SNUBBER:
                 continue
             top_net, bottom_net = CAPACITOR_NETS[cap]
             if cap in UNDER:
-                # the bottom plate's spine runs down into the plate, the top plate rises on met4
-                x = outer[side] - 0.6 if side == "left" else outer[side] + 0.6 - width
+                # The pair sits side by side with the right plate ending just past its channel, so
+                # that it reaches no further over the integrator's switch rows below. The bottom
+                # plate's spine runs down into the plate, the top plate rises on met4.
+                x = outer["right"] + 0.6 - width
+                if side == "left":
+                    x -= UNDER_GAP + width
                 x = snap(x) / 1000
                 cap_top = -RING_GAP - 0.41 - 2.6
                 mim(canvas, x, cap_top - length, width, length)
@@ -386,11 +414,13 @@ def draw_ota(layout, name="legrim_ota1"):
         via(canvas, x, y, "met3", "met4")
         spans.setdefault((net, side), []).append(y)
 
-    # nets on both sides cross over the top on met4
+    # nets on both sides cross over the top on met4, the first below the snubber, the rest above it
     top = max(max(ys) for ys in spans.values()) + 2.0
     bridges = sorted({net for net, side in spans if (net, "left") in spans and (net, "right") in spans})
-    for k, net in enumerate(bridges):
-        y = snap(top + k * BRIDGE_PITCH) / 1000
+    levels = [top, draw_snubber(canvas, spine_x, spans, top + PLATE_CLEAR) + PLATE_CLEAR]
+    levels += [levels[-1] + k * BRIDGE_PITCH for k in range(1, len(bridges) - 1)]
+    for net, y in zip(bridges, levels):
+        y = snap(y) / 1000
         for side in ("left", "right"):
             via(canvas, spine_x[(net, side)], y, "met3", "met4")
             spans[(net, side)].append(y)
@@ -416,6 +446,57 @@ def draw_ota(layout, name="legrim_ota1"):
     return cell
 
 
+def draw_snubber(canvas, spine_x, spans, floor):
+    """the stage 1 damping network above the p ring, its plates from floor up; returns their top"""
+    _, _, length, _ = matched("xsnubrp")
+    _, width, _, _ = matched("xsnubcp")
+    halves = [("xsnubrp", "xsnubcp", "left", -1), ("xsnubrm", "xsnubcm", "right", 1)]
+    s1_top = max(max(spans[(RESISTOR_NETS[resistor][0], side)]) for resistor, _, side, _ in halves)
+    contact = snap(s1_top + 1.0) / 1000
+    bottom = contact - HEAD_CONTACT
+    head = bottom + length + 2 * RESISTOR_HEAD - HEAD_CONTACT
+    # each resistor stands midway between the ends of the two s1 spines, so both sides jog alike
+    reach = snap((spine_x[("s1m", "right")] - spine_x[("s1p", "left")]) / 2) / 1000
+    y0 = snap(floor) / 1000
+    middle = snap(y0 + width / 2) / 1000
+    offset = snap(width / 4) / 1000
+    assert y0 + 0.5 < head < y0 + width - 0.5, "the resistor's far head misses its plate"
+
+    for resistor, cap, side, sign in halves:
+        stage, node = RESISTOR_NETS[resistor]
+        x = sign * reach
+        poly_resistor(canvas.cell, x, bottom, length, (stage, node))
+
+        # stage 1 end: a met2 jog onto the top of its spine
+        spine = spine_x[(stage, side)]
+        via(canvas, x, contact, "met1", "met2")
+        wire(canvas, "met2", [(x, contact), (spine, contact)], width=TRACK)
+        via(canvas, spine, contact, "met2", "met3")
+        spans[(stage, side)].append(contact)
+
+        # far end: a met2 step, named for the extraction, then met4 into this side's top plate
+        inner = sign * SNUBBER_GAP / 2
+        outer = inner + sign * width
+        mim(canvas, min(inner, outer), y0, width, width)
+        rise = x - sign * 1.0
+        via(canvas, x, head, "met1", "met2")
+        wire(canvas, "met2", [(x, head), (rise, head)], width=TRACK)
+        canvas.name_track(node, (x + rise) / 2, head)
+        via(canvas, rise, head, "met2", "met4")
+        canvas.rect("met3", rise - 0.25, head - 0.3, rise + 0.25, head + 0.3)
+        wire(canvas, "met4", [(rise, head), (outer - sign * 0.5, head)], width=0.5)
+
+        # The bottom plate steps into the gap and meets the other plate's top there on met4.
+        # The two crossings are point symmetric, side m's above the middle.
+        assert CAPACITOR_NETS[cap][0] == node
+        y = middle + sign * offset
+        stub = inner - sign * 1.0
+        canvas.rect("met3", inner, y - 0.3, stub - sign * 0.3, y + 0.3)
+        via(canvas, stub, y, "met3", "met4")
+        wire(canvas, "met4", [(stub, y), (-inner - sign * 0.5, y)], width=0.5)
+    return y0 + width
+
+
 def size_mismatches(schematic):
     """entries of the size table that differ from the schematic"""
     found = {}
@@ -425,8 +506,9 @@ def size_mismatches(schematic):
             continue
         model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
         values = dict(word.split("=", 1) for word in words if "=" in word)
-        if model and "w" in values:
-            found[words[0]] = (model, float(values["w"]), float(values["l"]), int(values.get("nf", 1)))
+        width = float(values["w"]) if "w" in values else RESISTOR_WIDTH.get(model)
+        if model and width is not None:
+            found[words[0]] = (model, width, float(values["l"]), int(values.get("nf", 1)))
     switches = {"cmfb_n": "xst1pn", "cmfb_p": "xst1pp"}
     problems = []
     for name, model, w, l, nf in SIZES:

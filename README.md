@@ -1,6 +1,6 @@
 # Legrim
 
-Legrim is a hard analog macro for SKY130: a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for the microphone channel of a hearing-aid chip. It samples at 2.56 MHz with an oversampling ratio of 128 (10 kHz band) and runs from 1.62 to 1.98 V between -40 and 85 °C. The loop is a Boser-Wooley pair of delaying integrators (a1 = b1 = 0.4, a2 = b2 = 0.5) and one comparator. The first integrator's amplifier is the design's own: a two-stage OTA with a telescopic NMOS-input first stage, LVT PMOS common-source second stages, cascode (Ahuja) compensation into the NMOS cascode sources and dynamic switched-capacitor common-mode feedback on each stage. The input offset is trimmed at wafer sort by a 6-bit signed split-capacitor DAC at the first integrator.
+Legrim is a hard analog macro for SKY130: a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for the microphone channel of a hearing-aid chip. It samples at 2.56 MHz with an oversampling ratio of 128 (10 kHz band) and runs from 1.62 to 1.98 V between -40 and 85 °C. The loop is a Boser-Wooley pair of delaying integrators (a1 = b1 = 0.4, a2 = b2 = 0.5) and one comparator. The first integrator's amplifier is the design's own: a two-stage OTA with a telescopic NMOS-input first stage, LVT PMOS common-source second stages, cascode (Ahuja) compensation into the NMOS cascode sources, a series RC across the first-stage outputs that damps the compensation loop, and dynamic switched-capacitor common-mode feedback on each stage. The input offset is trimmed at wafer sort by a 6-bit signed split-capacitor DAC at the first integrator.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices in `circuits/`. The first integrator (legrim_int1: OTA1 with its CMFB, the switches, the common-centroid Cs1 and Ci1 array and the trim DAC) is drawn by klayout.db scripts in `layout/`, and every bench that holds it simulates the project's own Magic extraction of it, in which each drawn device is one instance. The benches in `benches/` are plain ngspice decks, and the measurement and trim code is Python in `legrim/`.
 
@@ -107,7 +107,7 @@ Both configurations ended SIGNOFF PASS. The planted Ahuja fault (capacitors tied
 
 legrim_int1 is drawn by `layout/legrim_int1.py`, which places the cells of `layout/ota1.py` (OTA1 and its CMFB), `layout/switches.py` (the switch and decode rows of the integrator and the trim DAC) and `layout/arrays.py` (the Cs1 and Ci1 array, the trim DAC's array and the atest resistors), with the kit's devices drawn by `layout/devices.py`. Devices are placed by hand and wired point to point. The input pair, the PMOS loads and the sinks are folded into rows of two-finger units in common-centroid order with a dummy finger at each row end, inside guard rings. The 28 units of Cs1 and Ci1 share one 4 × 7 array with the centroids of all four groups on one point and a ring of 26 shorted dummies. Each row of the array holds one side's units, so no plate's tab crosses the other side's buses, and the top plates' wiring is matched between the sides, because a top plate swings from vcmx to the summing-node common mode every phase 2. The 62 trim units sit in their own array beside the amplifier, with a dummy ring and the bridge units in its corners. The OTA gates (ota_inp, ota_inm) and the summing nodes (sump, sumn) are separate pins, which legrim_modulator joins, so the OTA benches break the loop at the cell boundary on the extraction too. The picture is drawn by `make picture`.
 
-`make layout` also extracts the cell's capacitance in Magic (`layout/pex.tcl`), with the inner nets named as in the schematic, and merges the parallel fingers of each device into one instance whose m and mult equal the finger count (`legrim/parallel_devices.py`), so the kit draws each device's mismatch once. This netlist, `build/pex/legrim_int1.spice`, is what every other bench simulates, at about 1.2 times the schematic's cost per time point against 2.4 times for a netlist with one instance per finger (design notes, section Layout of the first integrator). `signoff/legrim_int1.toml` holds the drawn cell: DRC in the kit's KLayout deck and in Magic, LVS against `circuits/legrim_int1.spice` with its children, the match of the project's extraction against the schematic, the first OTA's phase margin on it, and the planted layout fault (a Ci1 unit wired to the wrong side), which must fail LVS. The cell is 224.3 × 419.8 µm, 94,167 µm².
+`make layout` also extracts the cell's capacitance in Magic (`layout/pex.tcl`), with the inner nets named as in the schematic, and merges the parallel fingers of each device into one instance whose m and mult equal the finger count (`legrim/parallel_devices.py`), so the kit draws each device's mismatch once. This netlist, `build/pex/legrim_int1.spice`, is what every other bench simulates, at about 1.2 times the schematic's cost per time point against 2.4 times for a netlist with one instance per finger (design notes, section Layout of the first integrator). `signoff/legrim_int1.toml` holds the drawn cell: DRC in the kit's KLayout deck and in Magic, LVS against `circuits/legrim_int1.spice` with its children, the match of the project's extraction against the schematic, the first OTA's phase margin on it, and the planted layout fault (a Ci1 unit wired to the wrong side), which must fail LVS. The cell is 224.3 × 437.8 µm, 98,209 µm².
 
 ## Using it
 
