@@ -16,8 +16,8 @@ class LoopDataError(ValueError):
     pass
 
 
-def read_wrdata(path):
-    """Frequency and the complex vsum, vgate and vout of one wrdata file."""
+def read_rows(path, columns, error=LoopDataError):
+    """The number rows of a wrdata file, three or more, its first column increasing."""
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -26,18 +26,24 @@ def read_wrdata(path):
             try:
                 values = [float(field) for field in line.split()]
             except ValueError:
-                raise LoopDataError(f"{path}:{number}: not a number row")
-            if len(values) != 9:
-                raise LoopDataError(f"{path}:{number}: expected 9 columns, got {len(values)}")
+                raise error(f"{path}:{number}: not a number row")
+            if len(values) != columns:
+                raise error(f"{path}:{number}: expected {columns} columns, got {len(values)}")
             rows.append(values)
     if len(rows) < 3:
-        raise LoopDataError(f"{path}: fewer than 3 frequency points")
+        raise error(f"{path}: fewer than 3 frequency points")
     data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise error(f"{path}: frequency is not increasing")
+    return data
+
+
+def read_wrdata(path):
+    """Frequency and the complex vsum, vgate and vout of one wrdata file."""
+    data = read_rows(path, 9)
     frequency = data[:, 0]
     if not (np.allclose(frequency, data[:, 3]) and np.allclose(frequency, data[:, 6])):
         raise LoopDataError(f"{path}: frequency columns disagree")
-    if np.any(np.diff(frequency) <= 0):
-        raise LoopDataError(f"{path}: frequency is not increasing")
     vsum = data[:, 1] + 1j * data[:, 2]
     vgate = data[:, 4] + 1j * data[:, 5]
     vout = data[:, 7] + 1j * data[:, 8]

@@ -48,26 +48,10 @@ def read_parts(path):
 
 def read_spectrum(path):
     """Frequency (Hz) and noise density (V/rtHz) of a wrdata file of onoise_spectrum."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            try:
-                values = [float(field) for field in line.split()]
-            except ValueError:
-                raise NoiseDataError(f"{path}:{number}: not a number row")
-            if len(values) != 2:
-                raise NoiseDataError(f"{path}:{number}: expected 2 columns, got {len(values)}")
-            rows.append(values)
-    if len(rows) < 3:
-        raise NoiseDataError(f"{path}: fewer than 3 frequency points")
-    data = np.array(rows)
+    data = loopgain.read_rows(path, 2, NoiseDataError)
     frequency, density = data[:, 0], data[:, 1]
     if not np.all(np.isfinite(data)) or np.any(frequency <= 0) or np.any(density < 0):
         raise NoiseDataError(f"{path}: a frequency or density is not a finite positive number")
-    if np.any(np.diff(frequency) <= 0):
-        raise NoiseDataError(f"{path}: frequency is not increasing")
     return frequency, density
 
 
