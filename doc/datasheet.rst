@@ -244,7 +244,7 @@ The integrator peaks are differential voltages at the strobe. The model clips ea
 Results
 -------
 
-The table gives every row of the specification and of the project's own configuration from the clean-clone CI run at commit 44acb01 (``bash .ci/run``, which runs ``signoff run`` on ``signoff/legrim.toml``). Each figure is the worst over the row's corners, and the mismatch rows are worst over 6 fixed-seed samples at each corner that they name. Every bench that holds the first integrator simulated its capacitance extraction, and the other blocks their schematics with estimated wire loads, although signoff labels every row "on the schematic". The run measured every row. The SNDR rows are the model's, fitted at each corner in the same run. The stretch SNDR of 84 dB is missed by 1.7 dB, and the ideal loop itself reads 83.88 dB on the same record, window and tone bin, so the stretch is out of reach for this noise transfer. The noise row integrates the amplifier's input-referred noise from 20 Hz to 10 kHz.
+The table gives every row of the specification and of the project's own configuration from the clean-clone CI run at commit 5703cb5 (``bash .ci/run``, which runs ``signoff run`` on ``signoff/legrim.toml``). Each figure is the worst over the row's corners, and the mismatch rows are worst over 6 fixed-seed samples at each corner that they name. Every bench that holds the first integrator simulated its capacitance extraction, and the other blocks their schematics with estimated wire loads, although signoff labels every row "on the schematic". The run measured every row. The SNDR rows are the model's, fitted at each corner in the same run. The stretch SNDR of 84 dB is missed by 1.9 dB, and the ideal loop itself reads 83.88 dB on the same record, window and tone bin, so the stretch is out of reach for this noise transfer. The noise row is an estimate from the phase-2 ``.noise`` spectrum of the charge that the Cs1 top-plate nodes carry away, whose part above 10 kHz is sampled once a cycle and divided by the oversampling ratio, plus kT of the nodes' whole capacitance in phase 1. The noise row integrates the amplifier's input-referred noise from 20 Hz to 10 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +271,7 @@ The table gives every row of the specification and of the project's own configur
      - met
    * - first OTA phase margin with its integrator load
      - at least 55 deg
-     - 66.704 deg
+     - 65.746 deg
      - fast_hot
      - met
    * - second OTA phase margin with its integrator load
@@ -286,47 +286,47 @@ The table gives every row of the specification and of the project's own configur
      - met
    * - input offset after trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and -40 to 85 C
      - at most 1 mV
-     - 0.33394 mV
-     - tt sample 4
+     - 0.3232 mV
+     - tt sample 3
      - met
    * - input offset after trim, stretch
      - at most 0.5 mV
-     - 0.33394 mV
-     - tt sample 4
+     - 0.3232 mV
+     - tt sample 3
      - met (stretch)
    * - input offset before trim, reported
      - no limit
-     - 2.55 mV
+     - 0.25411 mV
      - tt sample 1
      - measured (stretch)
    * - in-band input noise at 85 C, estimate from .noise plus kT/C
      - at most 20 uV
-     - 13.746 uV
+     - 16.849 uV
      - fast_hot temp=85
      - met
    * - power from vdd, the references and the bias input
      - at most 1.2 mW
-     - 1.0547 mW
+     - 1.0524 mW
      - tt
      - met
    * - SNDR of the model, -6 dBFS tone at 1 kHz, 10 kHz band
      - at least 80 dB
-     - 82.34 dB
-     - fast_hot
+     - 82.09 dB
+     - tt
      - met
    * - SNDR of the model, stretch
      - at least 84 dB
-     - 82.34 dB
-     - fast_hot
+     - 82.09 dB
+     - tt
      - missed (stretch)
    * - model bitstream mean against the transistors' in the same bitstream run, x = -0.5, 0, +0.5 FS
      - at most 0.02 FS
-     - 0.007812 FS
-     - tt xin=-0.5
+     - 0.015625 FS
+     - fast_hot xin=-0.5
      - met
    * - area of the drawn first integrator, reported
      - no limit
-     - 94167 um2
+     - 98209 um2
      - the bounding box of legrim_int1
      - measured (stretch)
    * - failures of the control logic's self-checking bench around the model
@@ -356,7 +356,7 @@ The table gives every row of the specification and of the project's own configur
      - met
    * - cal drift against code at 0, +-1, +-4, +-16 and +-31: worst departure from 6.4 mV a code
      - at most 10 %
-     - 8.0451 %
+     - 8.6105 %
      - fast_hot
      - met
    * - cal drift falls with every step of the swept codes (1 for monotonic)
@@ -366,33 +366,33 @@ The table gives every row of the specification and of the project's own configur
      - met
    * - input offset before trim without mismatch, at 27 C and 1.8 V, reported
      - no limit
-     - 0.045622 mV
+     - 0.048424 mV
      - tt
      - measured (stretch)
    * - residual after trim of the first integrator with a 3 mV offset in series with the OTA gate
      - at most 1 mV
-     - 0.21569 mV
+     - 0.22392 mV
      - tt
      - met
    * - summing-node common mode against vcmx at the start of each cal window, entered from power-up
      - at most 30 mV
-     - 0.28922 mV
-     - slow_cold sample 6
+     - 0.28366 mV
+     - slow_cold sample 1
      - met
    * - Vds - Vdsat of the OTA1 tail at the start of each cal window, entered from power-up
      - at least 0 V
-     - 0.061822 V
+     - 0.062597 V
      - fast_hot sample 6
      - met
    * - first integrator, 0.48 V differential step: settling error 180 ns into phase 2 against the end of the phase
      - at most 0.0001
-     - 6.2502e-07
-     - tt
+     - 1.25e-06
+     - slow_hot
      - met
    * - first integrator, 0.48 V differential step: error 180 ns into phase 2 against the ideal charge transfer
      - at most 0.001
-     - 5.1731e-05
-     - tt
+     - 5.6627e-05
+     - slow_hot
      - met
    * - least Vds - Vdsat of the first OTA's stack with the input common mode 50 mV off 0.8 V
      - at least 0.05 V
@@ -402,7 +402,7 @@ The table gives every row of the specification and of the project's own configur
    * - bitstream mean error at x = +0.5 with the input common mode 50 mV off 0.8 V
      - at most 0.02 FS
      - 0.007812 FS
-     - slow_cold xcm=0.85 xin=0.5
+     - slow_cold xcm=0.75 xin=0.5
      - met
    * - reset cycles inside the 256-cycle window, counted from the release of rst
      - at most 0
@@ -446,13 +446,13 @@ The table gives every row of the specification and of the project's own configur
      - met
    * - first integrator output common mode against vcmr at the end of phase 1, cycle 40 after power-up
      - at most 30 mV
-     - 12.025 mV
+     - 12.011 mV
      - slow_cold sample 2
      - met
    * - first integrator output common mode against vcmr at the end of phase 2, cycle 40 after power-up
      - at most 30 mV
-     - 16.28 mV
-     - fast_hot sample 1
+     - 13.708 mV
+     - fast_hot sample 3
      - met
 
 Power at each corner

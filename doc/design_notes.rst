@@ -60,7 +60,7 @@ In-band noise of the sampled charge
    - top-plate switches of phase 2 four times narrower: 203 µV, but four times their resistance at the slow corners;
    - a series RC of 12 kΩ and 2 pF across the stage-1 outputs with 3.5 pF Ahuja capacitors: 145 µV and 9 to 12 dB of gain margin, but the RC's 24 ns doublet left int1_step at slow_hot with 8e-3 of transfer error against 1e-3.
 
-   The amplifier now has 4.5 pF Ahuja capacitors and a series RC of 12 kΩ and 0.5 pF across the stage-1 outputs, whose 6 ns keeps its doublet well above the loop's 12 to 16 MHz unity-gain frequency. On the schematic the phase-2 charge is 148 µV a sample at fast_hot, the gain margin at least 8.3 dB and the phase margin at least 65.5° over the sign-off corners and the four crossings of process, supply, temperature and passives, and int1_step's transfer error 9.4e-5 at slow_hot.
+   The amplifier now has 4.5 pF Ahuja capacitors and a series RC of 12 kΩ and 0.5 pF across the stage-1 outputs, whose 6 ns keeps its doublet well above the loop's 12 to 16 MHz unity-gain frequency. On the schematic at commit a24def5 the phase-2 charge is 148 µV a sample at fast_hot, the gain margin at least 8.3 dB and the phase margin at least 65.5° over the sign-off corners and the four crossings of process, supply, temperature and passives, and int1_step's transfer error 9.4e-5 at slow_hot. The drawn cell grew by 18 µm in height for the larger capacitors and the RC, and its top-plate nodes kept their 140 fF of wiring. In the CI run at commit 5703cb5 on the extraction the estimate reads 16.8 µV at fast_hot, 16.0 µV at tt and 14.8 µV at slow_hot at 85 °C, the first OTA's phase margin is 65.7° or more, and the model's SNDR 82.09 dB or more.
 
 Comparator and clock generator
 ------------------------------
