@@ -40,7 +40,7 @@ The sign-off corners pair slow transistors with a low supply and high resistors 
 Results
 -------
 
-The figures of ota1_ac, ota2_ac, comparator_tran, startup and int1_step come from ``make crossings`` at commit 3c2a00e, whose runs of ota1_ac, ota2_ac, int1_step and startup were repeated with each run's folder kept, because the first pass printed only part of their figures. clkgen_tran was run again on the clock generator's two-stage delay, as committed with this table (``signoff sim sweeps/legrim_sweeps.toml clkgen_tran``). trim_cal_sweep was run again on the trim DAC of commit 46d2782 (``signoff sim sweeps/legrim_sweeps.toml trim_cal_sweep --corner C``), at fast_cold_high_supply, slow_low_passives and fast_high_passives with that commit's 47-cycle read slots and at slow_cold and fast_hot_low_supply with the 45-cycle slots of commit 7599455. The slot's length does not enter the drift, which is read over the same 32 cycles.
+The figures of ota1_ac, startup and int1_step come from ``make crossings CROSSING_BENCHES="ota1_ac int1_step startup"`` at commit 0227e7d, on the first OTA with its damping RC and 4.5 pF Ahuja capacitors. Those of ota2_ac and comparator_tran come from ``make crossings`` at commit 3c2a00e, whose runs of ota2_ac were repeated with each run's folder kept, because the first pass printed only part of their figures. clkgen_tran was run again on the clock generator's two-stage delay, as committed with this table (``signoff sim sweeps/legrim_sweeps.toml clkgen_tran``). trim_cal_sweep was run again on the trim DAC of commit 46d2782 (``signoff sim sweeps/legrim_sweeps.toml trim_cal_sweep --corner C``), at fast_cold_high_supply, slow_low_passives and fast_high_passives with that commit's 47-cycle read slots and at slow_cold and fast_hot_low_supply with the 45-cycle slots of commit 7599455. The slot's length does not enter the drift, which is read over the same 32 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -54,25 +54,25 @@ The figures of ota1_ac, ota2_ac, comparator_tran, startup and int1_step come fro
      - fast_high_passives
    * - ota1_ac
      - DC gain (dB)
-     - 79.7
-     - 70.4
+     - 80.0
+     - 71.3
      - 81.3
-     - 78.5
+     - 78.4
      - 81.3
    * - ota1_ac
      - phase margin (°)
-     - 69.0
-     - 65.5
-     - 66.4
-     - 66.8
-     - 69.5
+     - 68.9
+     - 64.8
+     - 66.6
+     - 64.7
+     - 70.0
    * - ota1_ac
      - least stack Vds - Vdsat (mV)
-     - 66
-     - 72
+     - 83
+     - 84
+     - 103
+     - 83
      - 102
-     - 94
-     - 101
    * - ota2_ac
      - phase margin (°)
      - 68.0
@@ -124,25 +124,25 @@ The figures of ota1_ac, ota2_ac, comparator_tran, startup and int1_step come fro
      - 3.31
    * - startup
      - cycles to settle (at most 32)
-     - 10
-     - 14
-     - 17
-     - 18
-     - 9
+     - 7
+     - 6
+     - 5
+     - 6
+     - 6
    * - int1_step
      - error 180 ns into phase 2 against the ideal transfer
-     - 3.4e-5
-     - 1.9e-4
-     - 1.4e-4
-     - 1.0e-4
-     - 4.5e-6
+     - 3.6e-6
+     - 3.3e-4
+     - 5.8e-5
+     - 1.2e-6
+     - 8.2e-5
    * - int1_step
      - settling error 180 ns into phase 2
-     - 4.2e-7
-     - 4.2e-7
-     - 2.1e-7
-     - 4.2e-7
-     - 4.2e-7
+     - 1.5e-6
+     - 3.1e-6
+     - 0
+     - 1.7e-6
+     - 0
    * - trim_cal_sweep
      - worst departure from 6.4 mV a code (%)
      - 5.8
