@@ -1,4 +1,4 @@
-legrim_int1 in-band input noise estimate, charge of the cs1 top plates in both phases
+legrim_int1 in-band input noise estimate from the charge on the cs1 top plates
 .include circuits/legrim_int1.spice
 .include benches/loads.spice
 

@@ -24,10 +24,10 @@ xccp cascp outp sky130_fd_pr__cap_mim_m3_1 w=47.28 l=47.28  $ 4.5 pf, a unity-ga
 xccm cascm outm sky130_fd_pr__cap_mim_m3_1 w=47.28 l=47.28  $ 4.5 pf, a unity-gain frequency of 15 to 20 mhz with the input pair gm
 
 * stage 1 damping
-* The loop through the ahuja capacitors, the cascodes and the second stages rings near 100 mhz,
+* The loop through the ahuja capacitors, the cascodes and the second stages rings near 150 mhz,
 * where the amplifier's gain is about gm1/gm of the cascode whatever the capacitors. Undamped it
-* left 2 to 5 dB of gain margin and doubled the sampled noise. A series rc across the stage 1
-* outputs damps the ring; its 6 ns keeps the doublet well above the loop's unity-gain frequency.
+* left 2 to 5 dB of gain margin and half as much again of sampled noise. A series rc across the
+* stage 1 outputs damps the ring, and its 6 ns keeps the doublet well above the loop's unity-gain frequency.
 xsnubrp s1p snubp vss sky130_fd_pr__res_high_po_0p69 l=11.7  $ 6 kohm, 12 kohm across the outputs
 xsnubcp snubp snubm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  $ 0.25 pf, mirrored with the next, so each side sees one bottom plate
 xsnubcm snubm snubp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  $ 0.25 pf

@@ -183,8 +183,8 @@ module legrim_modulator_model (
     swing1 = ota1_swing_v / FULL_SCALE;
     swing2 = ota2_swing_v / FULL_SCALE;
 
-    // the charge that each phase leaves on the cs1 top plates, a sample apart; the ota's flicker
-    // is drawn white with the in-band power of the estimate, since only its in-band total reaches the figures
+    // each phase leaves its own charge on the cs1 top plates, a sample apart. The ota's flicker
+    // is drawn white with the in-band power of the estimate, since only its in-band total reaches the figures.
     phase1_sigma = noise_sample_phase1_v / FULL_SCALE;
     phase2_sigma = noise_sample_phase2_v / FULL_SCALE;
     ota1_sigma = ota1_noise_inband_v * $sqrt(OSR) / FULL_SCALE;
